@@ -1,0 +1,48 @@
+# Aitenna build and checks
+
+CELLS := aitenna_bias aitenna_cg aitenna_cs aitenna_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAIN_BENCHES := ac noise power function
+PYTHON ?= python3
+
+.PHONY: all netlist bench plots test check clean
+
+all: netlist bench
+
+# netlist the leaf schematics
+netlist: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	@echo "netlisting $*"
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# main benches at the typical corner, then the table
+bench: netlist
+	@for bench in $(MAIN_BENCHES); do \
+	  echo "bench $$bench at tt"; \
+	  signoff sim signoff/aitenna.toml $$bench --corner tt || exit 1; \
+	done
+	@cat build/signoff/aitenna.sim.function/spec/table.md
+
+# datasheet curves at tt
+plots: netlist
+	signoff sim signoff/aitenna.toml ac --corner tt
+	signoff sim signoff/aitenna.toml noise --corner tt
+	$(PYTHON) doc/plot_curves.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# everything from source, then every configuration in full
+check: clean netlist test
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,39 @@
+Aitenna small-signal gain and input match
+
+.include spice/aitenna.spice
+.include benches/source.spice
+.include benches/mixer.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vsource emf 0 dc 0 ac 1
+xsource emf pin rfin 0 aitenna_source
+xdut rfin outp outn en vdd 0 aitenna
+xloadp outp vdd 0 aitenna_mixer_input
+xloadn outn vdd 0 aitenna_mixer_input
+
+.control
+set num_threads=1
+save pin emf outp outn
+ac dec 40 100e6 2e9
+
+* gain from the pin and match at the source
+let gain = db((v(outp) - v(outn)) / v(pin))
+let s11 = db(2 * v(pin) / v(emf) - 1)
+let balance = db(v(outp) / v(outn))
+meas ac gain_min_db min gain from=150e6 to=1e9
+meas ac gain_max_db max gain from=150e6 to=1e9
+meas ac s11_max_db max s11 from=150e6 to=1e9
+meas ac gain_500_db find gain at=500e6
+meas ac balance_150_db find balance at=150e6
+meas ac balance_500_db find balance at=500e6
+meas ac balance_900_db find balance at=900e6
+
+* curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+let gain_db = gain
+let s11_db = s11
+wrdata ac.dat gain_db s11_db
+.endc
+.end

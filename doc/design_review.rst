@@ -1,0 +1,167 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and got only the
+specification and the plan. Their findings are below with the fix that the design carries and the
+bench row or test in this project that covers each one. Rows are named as ``bench.figure`` or as the
+specification row they feed, and the corners are those of ``signoff/aitenna.limits.toml``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Constant-gm bias raises every current at 125 C with low-resistance poly, so the CG, the sink
+       and both followers leave saturation at 1.62 V.
+     - serious
+     - CG and CS units in moderate inversion. A fifth corner, ss_hot_lowres, closes the DC budget.
+     - rows gain, function and imbalance at ss_hot_lowres. The function bench prints every bias net
+       and the saturation margins (``function.margin_*_v``) at every corner.
+   * - 2
+     - With nfet_01v8 the CG gate needs the whole supply at ss_cold.
+     - serious
+     - Unit transistor nfet_01v8_lvt.
+     - rows function and gain at ss_cold, ``function.headroom_cg_v`` at every corner.
+   * - 3
+     - A replica stack of two current sources in series leaves rfin undefined and can lock at zero
+       current.
+     - serious
+     - The CG gate comes from one diode-connected CG unit on a resistor, so one element sets the
+       node. See the later change C1 below, which replaced the wide-swing sink replica.
+     - rows function at every corner, ``function.dc_rfin_v`` and ``function.margin_sink_cg_v``.
+   * - 4
+     - Body effect breaks the N scaling of the CS stage.
+     - serious
+     - 15 CS units against 4 CG units with a 3 to 1 load. The simulated body effect was smaller than
+       planned (gmb/gm near 0.07) while the CG output conductance was larger, so the balance is set
+       by the per-unit current of the CS replica (11 mirror fingers against 15).
+     - row imbalance (30 samples at ss_hot), rows gain and nf.
+   * - 5
+     - The CS mirror's drain voltages differ by 0.75 V.
+     - serious
+     - Cascoded CS biased from a stacked replica of 6 CS units under 2 cascode units.
+     - row imbalance at ss_hot, rows gain at 1.62 V and 1.98 V corners.
+   * - 6
+     - A one-unit CS bias diode uses up the imbalance budget.
+     - serious
+     - Replica of 6 units, load resistor units 2.85 um wide.
+     - row imbalance (30 samples at ss_hot).
+   * - 7
+     - Unequal output time constants imbalance the 900 MHz gain.
+     - serious
+     - Padding capacitor C7 at ncs, sized from the 900 MHz imbalance.
+     - row imbalance, ``ac.balance_900_db``.
+   * - 8
+     - S11 has no margin with the input capacitance and the Rin spread.
+     - serious
+     - Cascoded CS, CG sized for about 50 ohm with its output resistance.
+     - row s11 at every corner.
+   * - 9
+     - The NF budget leaves no margin at ss_hot.
+     - serious
+     - NF table rebuilt from simulation. The kit's channel noise is higher than planned, so the row is
+       still open at the hot corners (see signoff/pending).
+     - rows nf (every corner) and nf_500.
+   * - 10
+     - The start-up rows pass when the core never starts.
+     - serious
+     - The startup bench takes the enabled current from an operating point forced on, prints the
+       run's whole length when the final current is more than 10 % away, and runs 16 us.
+     - rows startup_enable and startup_supply, tests/test_measure_settle.py, and the planted fault
+       tests/faults/startup_device_open.patch.
+   * - 11
+     - Buffer loss and output resistance were left out of the gain budget.
+     - minor
+     - Gain budget from simulation with the mixer input on each output.
+     - row gain.
+   * - 12
+     - The bias loop budget of -6 dB is not reachable with K = 4.
+     - minor
+     - K = 8, core L of 0.5 um.
+     - row bias_loop at every corner.
+   * - 13
+     - Start-up takes 4.9 time constants of R_B and C_C.
+     - minor
+     - R_B of 25 kohm.
+     - row startup_enable.
+   * - 14
+     - One netlist per cell mixes schematic and extracted rows.
+     - minor
+     - iip3, imbalance and baseline compose the leaf cells with wire loads (benches/leaves.spice).
+     - benches iip3, imbalance and baseline.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - The mixer switch in series with the output sees only the R_CG drop plus a follower's Vgs as its
+       gate drive, so at -40 C it is barely on and the outputs are measured almost unloaded.
+     - serious
+     - The 1 pF capacitor connects to the output and the switch goes from the capacitor to vss with
+       its gate at vdd, so it sees the whole supply.
+     - row mixer_on of signoff/aitenna.toml (``function.switch_overdrive_v``, at least 0.4 V) at
+       every corner. It reads 0.84 V at ss_cold, the lowest.
+   * - R2.2
+     - Capacitance-only extraction hides gate and wiring resistance. With one-end contacted fingers,
+       M_CS has about 7 ohm of gate resistance. With that resistor added at the CS gate in a copy of
+       the CS netlist, the noise bench read 0.19 dB more at tt (3.96 dB) and 0.18 dB more at ss_hot
+       (5.09 dB).
+     - serious
+     - Not built yet. The layout must contact every M_CS finger at both ends and extract resistance on
+       rfin, gcs, vss and the load nets, and gain, S11 and NF are judged on that netlist.
+     - signoff/pending (layout).
+
+Later changes
+-------------
+
+These changes were made during design, after the reviews, and have not been reviewed by anyone
+outside the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The undegenerated CG sink added 0.76 to the noise factor at tt, three times the budget, because
+       the kit's channel noise is about 2.7 times 4kT gm at L = 1 um.
+     - serious
+     - Sink of five 40 um units at L = 0.5 um, each over one 920 ohm resistor. vg_cg comes from one
+       CG unit on R_x (1.5 resistor units), so rfin follows the R_x drop, which tracks the drop across
+       the sink resistors.
+     - rows nf and function at every corner, ``function.margin_sink_cg_v`` (lowest -0.04 V, at
+       ss_hot_lowres, where the degenerated sink still holds its current).
+   * - C2
+     - The output buffers' sinks went into triode at 125 C and the gain fell to 12.2 dB at
+       ss_hot_lowres.
+     - serious
+     - Sinks of four 80 um units at L = 0.25 um and 120 um followers with body tied to source.
+     - row gain at ss_hot_lowres, ``function.margin_buf_v`` at every corner.
+   * - C3
+     - With the CG output conductance larger than planned, 15 CS units at the CG's current density
+       made outn 2.4 dB stronger than outp.
+     - serious
+     - The CS replica runs 9 mirror fingers a CS unit against 15 for the CG replica, so the balance
+       is set by a current ratio, chosen at ss_hot.
+     - row imbalance, ``ac.balance_*_db`` at every corner.

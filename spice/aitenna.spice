@@ -1,0 +1,24 @@
+* Aitenna balun-LNA top level
+
+.subckt aitenna rfin outp outn en vdd vss
+
+* blocks
+xbias en vg_cg vb_sink vb_cs vb_casc vb_buf vdd vss aitenna_bias
+xcg rfin vg_cg vb_sink ncg vdd vss aitenna_cg
+xcs rfin vb_cs vb_casc ncs vdd vss aitenna_cs
+xbufp ncg outp vb_buf vdd vss aitenna_buffer
+xbufn ncs outn vb_buf vdd vss aitenna_buffer
+
+* estimated wire loads, removed once the core is extracted
+cw_rfin rfin vss 40f
+cw_ncg ncg vss 20f
+cw_ncs ncs vss 20f
+cw_outp outp vss 30f
+cw_outn outn vss 30f
+cw_vg_cg vg_cg vss 10f
+cw_vb_sink vb_sink vss 10f
+cw_vb_cs vb_cs vss 10f
+cw_vb_casc vb_casc vss 10f
+cw_vb_buf vb_buf vss 10f
+
+.ends aitenna

@@ -1,0 +1,59 @@
+# aitenna_bias
+
+aitenna_bias generates every bias of the LNA from one constant-gm core. An NMOS pair with a 1:8 width ratio (MN1 and MN2, nfet_01v8 at L = 0.5 um) and a 1.74 kohm res_high_po_2p85 source resistor (RS) set about 50 uA in each side of the core at tt. A PMOS mirror (MP1, MP2) closes the loop. Its gate line pg drives every output mirror, and each output is a replica of the LNA device that it biases, so the LNA copies the replica current.
+
+The core works in moderate inversion. Its current then grows roughly as absolute temperature, and the poly resistance adds its own spread. At ss_hot_lowres the block draws 1.36 times its tt current.
+
+## Current mirrors
+
+Every PMOS mirror device is built from identical pfet_01v8 fingers of 20/1 um, and the core side (MP2) has two of them. A mirror ratio is therefore a finger count, as listed below. L = 1 um keeps the error from the different drain voltages of the branches within 3 % at tt. The mirror that feeds vg_cg has only about 0.2 V across it at 1.62 V and 125 C. At that point it delivers about 10 % less than its ratio, so vg_cg and the LNA input node sit lower by about that current change times R_x. This affects only the input node voltage. The CG current itself is set by the sink through vb_sink.
+
+## Outputs
+
+| port | fingers | current at tt | replica | filter | voltage at tt |
+| --- | --- | --- | --- | --- | --- |
+| vg_cg | 15 | 375 uA | one CG unit on R_x (1.5 res_high_po_2p85 L = 7.4 units) | 10 kohm, 10.4 pF MIM | 1.32 V |
+| vb_sink | 12 | 300 uA | one sink unit (40/0.5 um) with its 920 ohm source resistor | 10 kohm, 5.2 pF MIM | 1.01 V |
+| vb_cs | 6 x 9 | 1.35 mA | 6 CS units under 2 cascode units, cascode drain on vb_cs | 3.2 pF MIM | 0.72 V |
+| vb_casc | 6 | 150 uA | cascode-density diode (nfet_01v8_lvt 3/0.15) on RA, 2.3 kohm | 3.2 pF MIM | 1.18 V |
+| vb_buf | 2 x 20 | 1 mA | one buffer-sink unit (80/0.25 um) | 10 kohm, 5.2 pF MIM | 0.70 V |
+
+The 10 kohm filter resistors are res_high_po_0p35 at L = 8 um. The CG gate must be an AC ground from 150 MHz up, so vg_cg carries the largest capacitor. The CS cell has its own 25 kohm in series with the CS gate, so vb_cs is only decoupled.
+
+The CS replica has the CS stage's 3:1 ratio of CS units to cascode units and carries 225 uA for each CS unit against 375 uA for each CG unit. The 9:15 finger ratio between the two branches sets the output balance, chosen from the 900 MHz imbalance at ss_hot, and must be kept if either branch is resized. vb_casc is the gate voltage of a diode at the cascode's current density plus the drop across RA. It places the CS drain near 0.35 V, which is at least Vdsat + 0.1 V of a CS unit at every corner.
+
+Note that the LNA's CS units run about 7 % above the replica current. The replica cascode has only about 0.4 V across it, against about 1 V in the LNA, so the LNA's short cascode needs less gate voltage and its CS drain sits about 40 mV higher.
+
+## Enable and start-up
+
+With en low, MEP holds pg at vdd, MEN holds the core's NMOS gate ng at vss, and MEO1 to MEO5 pull every output to vss. The block then draws less than 5 nA at every corner. With en high, the weak pull-up MSP (0.42/10 um) raises the start-up node su while ng is low, and MSI pulls pg down until the core runs. MSN then holds su below 30 mV, so MSI is off in normal operation. MSP draws 0.6 to 1.9 uA, depending on the corner.
+
+The block's own current settles within about 300 ns of an enable edge. The whole LNA takes longer, 1.1 to 2.0 us, because R_B and C_C in the CS cell must settle too (startup bench, every corner).
+
+## Core loop gain
+
+The positive loop gain of the core is measured with the bias_loop bench (benches/bias_loop.py). The script copies the cell netlist, inserts Middlebrook's voltage and current probes at the gate of MN2 (netlisted as XMN2), and starts the operating point from the running state. It fails if the core sits in its zero-current state. The gain is flat up to its single dominant pole near 5 MHz on pg, which carries the gates of about 130 mirror fingers, near 20 pF. This pole lies well below the zero that the capacitance at the source of MN2 adds. The peak is therefore the low-frequency value.
+
+| corner | peak loop gain (dB) |
+| --- | --- |
+| tt | -7.9 |
+| ss_hot | -8.1 |
+| ss_hot_lowres | -7.6 |
+| ss_cold | -7.6 |
+| ff_cold | -7.8 |
+
+These figures come from `signoff run signoff/aitenna.toml`, bench bias_loop, at each corner.
+
+## Corner results
+
+The bias outputs below are the averages that the function bench prints just before its tone starts, from `signoff run signoff/aitenna.toml` (bench function, every corner), with the whole LNA as the load.
+
+| corner | vg_cg (V) | vb_sink (V) | vb_cs (V) | vb_casc (V) | vb_buf (V) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.325 | 1.014 | 0.719 | 1.184 | 0.703 |
+| ss_hot | 1.425 | 1.090 | 0.726 | 1.309 | 0.710 |
+| ss_hot_lowres | 1.438 | 1.148 | 0.759 | 1.368 | 0.746 |
+| ss_cold | 1.295 | 1.001 | 0.794 | 1.196 | 0.752 |
+| ff_cold | 1.227 | 0.972 | 0.709 | 1.092 | 0.700 |
+
+The start-up of the whole LNA, which this block sets, is judged by the startup bench on the aitenna top level.
