@@ -26,7 +26,8 @@ bench: netlist
 	  echo "bench $$bench at tt"; \
 	  signoff sim signoff/aitenna.toml $$bench --corner tt || exit 1; \
 	done
-	@cat build/signoff/aitenna.sim.function/spec/table.md
+	@head -n 2 build/signoff/aitenna.sim.ac/spec/table.md
+	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/aitenna.sim.$$bench/spec/table.md; done
 
 # datasheet curves at tt
 plots: netlist

@@ -117,7 +117,8 @@ Second review
      - The 1 pF capacitor connects to the output and the switch goes from the capacitor to vss with
        its gate at vdd, so it sees the whole supply.
      - row mixer_on of signoff/aitenna.toml (``function.switch_overdrive_v``, at least 0.4 V) at
-       every corner. It reads 0.84 V at ss_cold, the lowest.
+       every corner. With the plan's order the function bench's operating point gave 0.24 V at
+       ss_cold and 0.31 V at tt, and the row fails there. With the fix the lowest is 0.84 V at ss_cold.
    * - R2.2
      - Capacitance-only extraction hides gate and wiring resistance. With one-end contacted fingers,
        M_CS has about 7 ohm of gate resistance. With that resistor added at the CS gate in a copy of
@@ -149,7 +150,10 @@ outside the design.
      - serious
      - Sink of five 40 um units at L = 0.5 um, each over one 920 ohm resistor. vg_cg comes from one
        CG unit on R_x (1.5 resistor units), so rfin follows the R_x drop, which tracks the drop across
-       the sink resistors.
+       the sink resistors. This replaces the wide-swing replica. A wide-swing replica built from four
+       diode-connected degenerated sink units was simulated with the function bench's operating
+       point, and vdd - vg_cg fell to 0.085 V at ss_cold against the 0.2 V of finding 2, where R_x
+       keeps 0.33 V.
      - rows nf and function at every corner, ``function.margin_sink_cg_v`` (lowest -0.04 V, at
        ss_hot_lowres, where the degenerated sink still holds its current).
    * - C2

@@ -9,7 +9,7 @@ xcs rfin vb_cs vb_casc ncs vdd vss aitenna_cs
 xbufp ncg outp vb_buf vdd vss aitenna_buffer
 xbufn ncs outn vb_buf vdd vss aitenna_buffer
 
-* estimated wire loads, removed once the core is extracted
+* estimated wire loads, removed once the core is extracted; the gcs load sits in aitenna_cs
 cw_rfin rfin vss 40f
 cw_ncg ncg vss 20f
 cw_ncs ncs vss 20f

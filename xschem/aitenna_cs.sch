@@ -190,3 +190,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 660 -400 0 0 {name=R13 L=10 model=res_high
 C {lab_pin.sym} 660 -430 0 0 {name=l131 lab=vdd}
 C {lab_pin.sym} 660 -370 0 0 {name=l132 lab=ncs}
 C {lab_pin.sym} 640 -400 0 0 {name=l133 lab=vss}
+T {C_WIRE: estimated gcs wire load and the C_C bottom plate (15 fF + about 100 fF), which the MIM model lacks; simulation only, dropped once the cell is extracted} -400 80 0 0 0.25 0.25 {}
+C {capa.sym} -200 0 0 0 {name=C8 value=115f m=1 lvs_ignore=open}
+C {lab_pin.sym} -200 -30 0 0 {name=l134 lab=gcs}
+C {lab_pin.sym} -200 30 0 0 {name=l135 lab=vss}

@@ -30,7 +30,8 @@ exploiting Simultaneous Output Balancing and Noise/Distortion Canceling" (sectio
 ## Results
 
 Every figure below is on the schematic transistors with estimated wire loads, from
-`signoff run signoff/aitenna.toml` (the bench and the corner of the worst value are named). The
+`signoff run signoff/aitenna.toml` as `make check` runs it in a clean clone (the bench and the
+corner of the worst value are named). The
 core is not drawn yet, so no figure is from an extracted layout, and the model rows have no model
 yet. Rows that are not met stand in signoff/pending.
 
@@ -45,7 +46,7 @@ yet. Rows that are not met stand in signoff/pending.
 | power | at most 40 mW | 29.3 mW | power, tt | met |
 | function_tt | at least 13 dB | 18.09 dB | function, tt | met |
 | function | at least 13 dB | 16.41 dB | function, ss_hot_lowres | met |
-| startup_enable | at most 5000 ns | 1998 ns | startup, ss_hot | met |
+| startup_enable | at most 5000 ns | 1870 ns | startup, ss_hot | met |
 | startup_supply | at most 5000 ns | 1723 ns | startup, ss_hot | met |
 | bias_loop | at most -3 dB | -7.59 dB | bias_loop, ss_cold | met |
 | mixer_on | at least 0.4 V | 0.84 V | function, ss_cold | met |
@@ -64,6 +65,9 @@ power, function) at tt with `signoff sim` and prints the results table.
 `make check` builds everything from source, runs the pytest tests of the measurement code, and runs
 `signoff run` on every configuration in signoff/. It is the test command that CI runs
 (`bash .ci/run`).
+
+A whole `bash .ci/run` took 128 s on this 8-core machine (install, netlists, 80 tests and the
+signoff run with its planted fault), against the aim of 30 minutes.
 
 `make plots` redraws the datasheet curves (doc/gain_s11_tt.png and doc/nf_tt.png) from runs at tt.
 
