@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := ac noise power function
 PYTHON ?= python3
 
-.PHONY: all netlist bench plots test check clean
+.PHONY: all netlist bench plots crossings test check clean
 
 all: netlist bench
 
@@ -34,6 +34,16 @@ plots: netlist
 	signoff sim signoff/aitenna.toml ac --corner tt
 	signoff sim signoff/aitenna.toml noise --corner tt
 	$(PYTHON) doc/plot_curves.py
+
+# shortest benches at the crossing corners, outside CI; a miss is printed, not fatal
+CROSSINGS := ff_hot_low ff_hot_high ss_cold_high ff_cold_high tt_high tt_low
+crossings: netlist
+	@for corner in $(CROSSINGS); do \
+	  for bench in ac noise bias_loop startup; do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossing.log || echo "missed or failed:"; \
+	    head -n 1 build/crossing.log; \
+	  done; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

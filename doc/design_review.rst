@@ -122,8 +122,8 @@ Second review
    * - R2.2
      - Capacitance-only extraction hides gate and wiring resistance. With one-end contacted fingers,
        M_CS has about 7 ohm of gate resistance. With that resistor added at the CS gate in a copy of
-       the CS netlist, the noise bench read 0.19 dB more at tt (3.96 dB) and 0.18 dB more at ss_hot
-       (5.09 dB).
+       the CS netlist, before the gcs wire-load estimate was added, the noise bench read 0.19 dB more
+       at tt (3.96 dB) and 0.18 dB more at ss_hot (5.09 dB).
      - serious
      - Not built yet. The layout must contact every M_CS finger at both ends and extract resistance on
        rfin, gcs, vss and the load nets, and gain, S11 and NF are judged on that netlist.

@@ -37,21 +37,21 @@ yet. Rows that are not met stand in signoff/pending.
 
 | row | limit | worst | bench, corner | status |
 |---|---|---|---|---|
-| gain | at least 13 dB | 16.39 dB | ac, ss_hot_lowres | met on the schematic |
-| s11 | at most -10 dB | -11.65 dB | ac, ss_hot | met on the schematic |
-| nf | at most 4.8 dB | 5.10 dB | noise, ss_hot_lowres (4.91 dB at ss_hot, 3.77 dB at tt) | not met |
-| iip3 | at least -10 dBm | -3.69 dBm | iip3, ss_hot_lowres | met |
-| imbalance | within 0.6 dB, mean and 3 sigma | -0.49 to +0.39 dB | imbalance, ss_hot, 30 samples | met |
-| nf_vs_baseline | at least 1.0 dB | 2.12 dB | baseline, tt | met |
+| gain | at least 13 dB | 16.37 dB | ac, ss_hot_lowres | met on the schematic |
+| s11 | at most -10 dB | -11.46 dB | ac, ss_hot | met on the schematic |
+| nf | at most 4.8 dB | 5.15 dB | noise, ss_hot_lowres (4.96 dB at ss_hot, 3.81 dB at tt) | not met |
+| iip3 | at least -10 dBm | -3.65 dBm | iip3, ss_hot_lowres | met |
+| imbalance | within 0.6 dB, mean and 3 sigma | -0.42 to +0.47 dB | imbalance, ss_hot, 30 samples | met |
+| nf_vs_baseline | at least 1.0 dB | 2.10 dB | baseline, tt | met |
 | power | at most 40 mW | 29.3 mW | power, tt | met |
-| function_tt | at least 13 dB | 18.09 dB | function, tt | met |
-| function | at least 13 dB | 16.41 dB | function, ss_hot_lowres | met |
+| function_tt | at least 13 dB | 18.06 dB | function, tt | met |
+| function | at least 13 dB | 16.37 dB | function, ss_hot_lowres | met |
 | startup_enable | at most 5000 ns | 1870 ns | startup, ss_hot | met |
-| startup_supply | at most 5000 ns | 1723 ns | startup, ss_hot | met |
+| startup_supply | at most 5000 ns | 1725 ns | startup, ss_hot | met |
 | bias_loop | at most -3 dB | -7.59 dB | bias_loop, ss_cold | met |
 | mixer_on | at least 0.4 V | 0.84 V | function, ss_cold | met |
 | model_verilator, model_icarus | at most 0.5 dB | | | model not built |
-| nf_500 (stretch) | at most 3.5 dB | 3.69 dB | noise, tt | not met, printed only |
+| nf_500 (stretch) | at most 3.5 dB | 3.72 dB | noise, tt | not met, printed only |
 | iip2_model (stretch) | at least +20 dBm | | | model not built |
 
 The datasheet (doc/datasheet.md) gives every corner, and doc/design_review.rst the review findings
@@ -66,8 +66,11 @@ power, function) at tt with `signoff sim` and prints the results table.
 `signoff run` on every configuration in signoff/. It is the test command that CI runs
 (`bash .ci/run`).
 
-A whole `bash .ci/run` took 128 s on this 8-core machine (install, netlists, 80 tests and the
+A whole `bash .ci/run` took 152 s on this 8-core machine (install, netlists, 80 tests and the
 signoff run with its planted fault), against the aim of 30 minutes.
+
+`make crossings` runs the shortest bench of each block at the crossing corners, once and outside
+CI (doc/crossings.md).
 
 `make plots` redraws the datasheet curves (doc/gain_s11_tt.png and doc/nf_tt.png) from runs at tt.
 
@@ -88,4 +91,4 @@ SIGNOFF OPEN means that every failure is on the pending list, and is not a sign-
 | measure/ | Python measurements run after the decks (noise figure, IIP3, settling, tone gain) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, bias note, design failures |
+| doc/ | datasheet, design review, bias note, crossing corners, design failures |

@@ -6,7 +6,7 @@ matches the 50 ohm source, and a cascoded common-source stage of opposite gain, 
 Source followers drive the two inputs of a following passive mixer.
 
 Every figure on this page comes from `signoff run signoff/aitenna.toml` (the run of `make check`
-in a clean clone) on the schematic transistors, with the estimated wire loads of the top level.
+in a clean clone) on the schematic transistors, with the estimated wire loads of the top level and of gcs in the CS cell.
 None comes from the real-number model, which is not built yet, or from an extracted layout, which
 is not drawn yet. The source is a 50 ohm resistor behind a 1 nF board DC block, then the package pin,
 a 1.5 nH bond wire with 0.31 ohm and 0.3 pF of pad capacitance. Each output is loaded with one
@@ -37,13 +37,13 @@ passive-mixer input, a 1 pF MIM capacitor to a 10/0.15 um nfet_01v8 switch with 
 
 | row | bench | limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain, lowest in band (dB) | ac | at least 13 | 18.04 | 17.48 | 16.39 | 17.71 | 17.77 |
-| S11, highest in band (dB) | ac | at most -10 | -15.34 | -11.65 | -14.95 | -19.84 | -18.82 |
-| NF, highest in band (dB) | noise | at most 4.8 | 3.77 | 4.91 | 5.10 | 3.21 | 3.00 |
-| IIP3, 450 and 550 MHz (dBm) | iip3 | at least -10 | 2.51 | -2.43 | -3.69 | 2.14 | 3.16 |
-| gain of a 500 MHz tone from enable (dB) | function | at least 13 | 18.09 | 17.71 | 16.41 | 17.72 | 17.81 |
-| settling from enable (ns) | startup | at most 5000 | 1430 | 1870 | 1153 | 1070 | 1016 |
-| settling from a supply ramp (ns) | startup | at most 5000 | 1295 | 1723 | 975 | 960 | 903 |
+| gain, lowest in band (dB) | ac | at least 13 | 18.04 | 17.50 | 16.37 | 17.68 | 17.73 |
+| S11, highest in band (dB) | ac | at most -10 | -14.90 | -11.46 | -14.43 | -18.83 | -18.01 |
+| NF, highest in band (dB) | noise | at most 4.8 | 3.81 | 4.96 | 5.15 | 3.24 | 3.02 |
+| IIP3, 450 and 550 MHz (dBm) | iip3 | at least -10 | 2.56 | -2.41 | -3.65 | 2.20 | 3.24 |
+| gain of a 500 MHz tone from enable (dB) | function | at least 13 | 18.06 | 17.68 | 16.37 | 17.68 | 17.77 |
+| settling from enable (ns) | startup | at most 5000 | 1428 | 1870 | 1153 | 1066 | 1010 |
+| settling from a supply ramp (ns) | startup | at most 5000 | 1297 | 1725 | 977 | 960 | 906 |
 | bias core loop gain (dB) | bias_loop | at most -3 | -7.88 | -8.07 | -7.62 | -7.59 | -7.83 |
 | mixer switch overdrive (V) | function | at least 0.4 | 1.09 | 0.98 | 0.98 | 0.84 | 1.24 |
 
@@ -52,10 +52,10 @@ signoff/pending with the attempts made to reach it.
 
 | row | bench and corner | limit | figure |
 |---|---|---|---|
-| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples | imbalance, ss_hot | within 0.6 dB | -0.49 to +0.39 dB |
-| NF at 500 MHz below the common-gate baseline | baseline, tt | at least 1.0 dB | 2.12 dB |
+| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples | imbalance, ss_hot | within 0.6 dB | -0.42 to +0.47 dB |
+| NF at 500 MHz below the common-gate baseline | baseline, tt | at least 1.0 dB | 2.10 dB |
 | supply power | power, tt | at most 40 mW | 29.3 mW |
-| NF at 500 MHz (stretch row) | noise, tt | at most 3.5 dB | 3.69 dB |
+| NF at 500 MHz (stretch row) | noise, tt | at most 3.5 dB | 3.72 dB |
 
 ![Gain and S11 at tt](gain_s11_tt.png)
 
