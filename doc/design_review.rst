@@ -41,7 +41,7 @@ First review
      - Body effect breaks the N scaling of the CS stage.
      - serious
      - 15 CS units against 4 CG units with a 3 to 1 load. The simulated body effect was smaller than
-       planned (gmb/gm near 0.07) while the CG output conductance was larger, so the balance is set
+       planned (gmb/gm near 0.07 in single-device runs at tt, not kept) while the CG output conductance was larger, so the balance is set
        by the per-unit current of the CS replica (11 mirror fingers against 15).
      - row imbalance (30 samples at ss_hot), rows gain and nf.
    * - 5
@@ -146,7 +146,8 @@ outside the design.
      - Covered by
    * - C1
      - The undegenerated CG sink added 0.76 to the noise factor at tt, three times the budget, because
-       the kit's channel noise is about 2.7 times 4kT gm at L = 1 um.
+       the kit's channel noise is about 2.7 times 4kT gm at L = 1 um (flat core netlist and single-device
+       noise runs at tt, made while sizing and not kept).
      - serious
      - Sink of five 40 um units at L = 0.5 um, each over one 920 ohm resistor. vg_cg comes from one
        CG unit on R_x (1.5 resistor units), so rfin follows the R_x drop, which tracks the drop across
@@ -158,13 +159,13 @@ outside the design.
        ss_hot_lowres, where the degenerated sink still holds its current).
    * - C2
      - The output buffers' sinks went into triode at 125 C and the gain fell to 12.2 dB at
-       ss_hot_lowres.
+       ss_hot_lowres (first complete run of signoff/aitenna.toml).
      - serious
      - Sinks of four 80 um units at L = 0.25 um and 120 um followers with body tied to source.
      - row gain at ss_hot_lowres, ``function.margin_buf_v`` at every corner.
    * - C3
      - With the CG output conductance larger than planned, 15 CS units at the CG's current density
-       made outn 2.4 dB stronger than outp.
+       made outn 2.4 dB stronger than outp (flat core netlist at tt, made while sizing and not kept).
      - serious
      - The CS replica runs 9 mirror fingers a CS unit against 15 for the CG replica, so the balance
        is set by a current ratio, chosen at ss_hot.

@@ -2,15 +2,15 @@
 
 aitenna_bias generates every bias of the LNA from one constant-gm core. An NMOS pair with a 1:8 width ratio (MN1 and MN2, nfet_01v8 at L = 0.5 um) and a 1.74 kohm res_high_po_2p85 source resistor (RS) set about 50 uA in each side of the core at tt. A PMOS mirror (MP1, MP2) closes the loop. Its gate line pg drives every output mirror, and each output is a replica of the LNA device that it biases, so the LNA copies the replica current.
 
-The core works in moderate inversion. Its current then grows roughly as absolute temperature, and the poly resistance adds its own spread. At ss_hot_lowres the block draws 1.36 times its tt current.
+The core works in moderate inversion. Its current then grows roughly as absolute temperature, and the poly resistance adds its own spread. The whole LNA draws 21.75 mA at ss_hot_lowres against 16.29 mA at tt (function bench, `signoff run signoff/aitenna.toml`), 1.34 times as much.
 
 ## Current mirrors
 
-Every PMOS mirror device is built from identical pfet_01v8 fingers of 20/1 um, and the core side (MP2) has two of them. A mirror ratio is therefore a finger count, as listed below. L = 1 um keeps the error from the different drain voltages of the branches within 3 % at tt. The mirror that feeds vg_cg has only about 0.2 V across it at 1.62 V and 125 C. At that point it delivers about 10 % less than its ratio, so vg_cg and the LNA input node sit lower by about that current change times R_x. This affects only the input node voltage. The CG current itself is set by the sink through vb_sink.
+Every PMOS mirror device is built from identical pfet_01v8 fingers of 20/1 um, and the core side (MP2) has two of them. A mirror ratio is therefore a finger count, as listed below. L = 1 um keeps down the error from the different drain voltages of the branches. The mirror that feeds vg_cg has little voltage across it at 1.62 V and 125 C, because vg_cg is then within 0.2 V of the supply. There it delivers less than its ratio, so vg_cg and the LNA input node sit lower by that current change times R_x. This affects only the input node voltage. The CG current itself is set by the sink through vb_sink.
 
 ## Outputs
 
-| port | fingers | current at tt | replica | filter | voltage at tt |
+| port | fingers | current at tt | replica | filter | voltage at tt (function bench) |
 | --- | --- | --- | --- | --- | --- |
 | vg_cg | 15 | 375 uA | one CG unit on R_x (1.5 res_high_po_2p85 L = 7.4 units) | 10 kohm, 10.4 pF MIM | 1.32 V |
 | vb_sink | 12 | 300 uA | one sink unit (40/0.5 um) with its 920 ohm source resistor | 10 kohm, 5.2 pF MIM | 1.01 V |
@@ -20,19 +20,19 @@ Every PMOS mirror device is built from identical pfet_01v8 fingers of 20/1 um, a
 
 The 10 kohm filter resistors are res_high_po_0p35 at L = 8 um. The CG gate must be an AC ground from 150 MHz up, so vg_cg carries the largest capacitor. The CS cell has its own 25 kohm in series with the CS gate, so vb_cs is only decoupled.
 
-The CS replica has the CS stage's 3:1 ratio of CS units to cascode units and carries 225 uA for each CS unit against 375 uA for each CG unit. The 9:15 finger ratio between the two branches sets the output balance, chosen from the 900 MHz imbalance at ss_hot, and must be kept if either branch is resized. vb_casc is the gate voltage of a diode at the cascode's current density plus the drop across RA. It places the CS drain near 0.35 V, which is at least Vdsat + 0.1 V of a CS unit at every corner.
+The CS replica has the CS stage's 3:1 ratio of CS units to cascode units and carries 225 uA for each CS unit against 375 uA for each CG unit. The 9:15 finger ratio between the two branches sets the output balance, chosen from the 900 MHz imbalance at ss_hot, and must be kept if either branch is resized. vb_casc is the gate voltage of a diode at the cascode's current density plus the drop across RA. It keeps a CS unit's Vds at least 0.21 V above its Vdsat at every corner (function bench, margin_cs_v).
 
-Note that the LNA's CS units run about 7 % above the replica current. The replica cascode has only about 0.4 V across it, against about 1 V in the LNA, so the LNA's short cascode needs less gate voltage and its CS drain sits about 40 mV higher.
+Note that the LNA's CS units run a little above the replica current. The replica cascode has much less voltage across it than the LNA's cascode, so the LNA's short cascode needs less gate voltage and its CS drain sits slightly higher.
 
 ## Enable and start-up
 
-With en low, MEP holds pg at vdd, MEN holds the core's NMOS gate ng at vss, and MEO1 to MEO5 pull every output to vss. The block then draws less than 5 nA at every corner. With en high, the weak pull-up MSP (0.42/10 um) raises the start-up node su while ng is low, and MSI pulls pg down until the core runs. MSN then holds su below 30 mV, so MSI is off in normal operation. MSP draws 0.6 to 1.9 uA, depending on the corner.
+With en low, MEP holds pg at vdd, MEN holds the core's NMOS gate ng at vss, and MEO1 to MEO5 pull every output to vss, so the block draws only leakage. With en high, the weak pull-up MSP (0.42/10 um) raises the start-up node su while ng is low, and MSI pulls pg down until the core runs. MSN then holds su near vss, so MSI is off in normal operation, and only the weak MSP current flows in the start-up branch.
 
-The block's own current settles within about 300 ns of an enable edge. The whole LNA takes longer, 1.1 to 2.0 us, because R_B and C_C in the CS cell must settle too (startup bench, every corner).
+The core itself starts within a fraction of a microsecond. The whole LNA settles within 1.01 to 1.87 us of an enable edge, mostly the time that R_B and C_C in the CS cell take (startup bench, every corner, `signoff run signoff/aitenna.toml`).
 
 ## Core loop gain
 
-The positive loop gain of the core is measured with the bias_loop bench (benches/bias_loop.py). The script copies the cell netlist, inserts Middlebrook's voltage and current probes at the gate of MN2 (netlisted as XMN2), and starts the operating point from the running state. It fails if the core sits in its zero-current state. The gain is flat up to its single dominant pole near 5 MHz on pg, which carries the gates of about 130 mirror fingers, near 20 pF. This pole lies well below the zero that the capacitance at the source of MN2 adds. The peak is therefore the low-frequency value.
+The positive loop gain of the core is measured with the bias_loop bench (benches/bias_loop.py). The script copies the cell netlist, inserts Middlebrook's voltage and current probes at the gate of MN2 (netlisted as XMN2), and starts the operating point from the running state. It fails if the core sits in its zero-current state. The gain is flat up to its single dominant pole on pg, which carries the gates of about 130 mirror fingers (near 20 pF by estimate). This pole lies well below the zero that the capacitance at the source of MN2 adds. The peak is therefore the low-frequency value.
 
 | corner | peak loop gain (dB) |
 | --- | --- |

@@ -84,9 +84,12 @@ is not met at ss_hot and ss_hot_lowres.
 
 ## Design summary
 
-| block | devices | current at tt |
+The stage currents are the design values that the mirror ratios set. The bias current is the rest
+of the 16.29 mA that the function bench reads at tt.
+
+| block | devices | design current at tt |
 |---|---|---|
 | CG stage | 4 units nfet_01v8_lvt 16/0.15 um (4 fingers), load 4 res_high_po 2.85 x 10 um units, sink 5 units of 40/0.5 um each over a 2.85 x 7.4 um resistor | 1.5 mA |
-| CS stage | 15 units, cascode 5 units, load 12 resistor units, C_C six 30 x 30 um MIM plates, R_B 25 kohm | 3.6 mA |
+| CS stage | 15 units, cascode 5 units, load 12 resistor units, C_C six 30 x 30 um MIM plates, R_B 25 kohm | 3.4 mA (15 x 225 uA) |
 | buffers | follower 120/0.15 um with body on source, sink 4 units of 80/0.25 um | 4 mA each |
-| bias | K = 8 constant-gm core, start-up, enable, replicas and RC filters (doc/bias.md) | 3.3 mA |
+| bias | K = 8 constant-gm core, start-up, enable, replicas and RC filters (doc/bias.md) | 3.4 mA (the rest) |
