@@ -4,8 +4,9 @@ Aitenna two-tone intermodulation at 450 and 550 MHz
 .include benches/source.spice
 .include benches/mixer.spice
 
-* tone amplitudes are source EMF per tone, 6 dB apart, both well below compression
-.param low=10m high=20m
+* EMF per tone: 10 mV here and 20 mV in the alter below, 6 dB apart and below compression;
+* the post of the iip3 bench must be given the same two amplitudes
+.param low=10m
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
