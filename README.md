@@ -66,7 +66,7 @@ power, function) at tt with `signoff sim` and prints the results table.
 `signoff run` on every configuration in signoff/. It is the test command that CI runs
 (`bash .ci/run`).
 
-A whole `bash .ci/run` took 122 s on this 8-core machine (install, netlists, 80 tests and the
+A whole `bash .ci/run` took 155 s on this 8-core machine (install, netlists, 80 tests and the
 signoff run with its planted fault), against the aim of 30 minutes.
 
 `make crossings` runs the shortest bench of each block at the crossing corners, once and outside
