@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := ac noise power function
 PYTHON ?= python3
 
-.PHONY: all netlist bench plots crossings test check clean
+.PHONY: all netlist bench plots crossings noise-budget test check clean
 
 all: netlist bench
 
@@ -43,6 +43,15 @@ crossings: netlist
 	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossing.log || echo "missed or failed:"; \
 	    head -n 1 build/crossing.log; \
 	  done; \
+	done
+
+# excess noise factor by block at 500 MHz, outside CI
+NOISE_BUDGET_CORNERS := tt ss_hot_lowres
+noise-budget: netlist
+	@for corner in $(NOISE_BUDGET_CORNERS); do \
+	  echo "noise budget at $$corner"; \
+	  signoff sim benches/noise_budget.toml noise_budget --corner $$corner || exit 1; \
+	  grep -e '^|' -e '^no rule' build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log || exit 1; \
 	done
 
 test:

@@ -6,12 +6,14 @@
 .subckt aitenna_leaves rfin csin outp outn en vdd vss
 xbias en vg_cg vb_sink vb_cs vb_casc vb_buf vdd vss aitenna_bias
 xcg rfin vg_cg vb_sink ncg vdd vss aitenna_cg
-xcs csin vb_cs vb_casc ncs vdd vss aitenna_cs
+xcs csin vb_cs vb_casc ncs gcs vdd vss aitenna_cs
 xbufp ncg outp vb_buf vdd vss aitenna_buffer
 xbufn ncs outn vb_buf vdd vss aitenna_buffer
 cw_rfin rfin vss 40f
 cw_ncg ncg vss 20f
 cw_ncs ncs vss 20f
+* gcs carries the C_C bottom plate (about 100 fF), which the MIM model lacks
+cw_gcs gcs vss 115f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
 cw_vg_cg vg_cg vss 10f

@@ -127,7 +127,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} -540 -130 0 0 {name=RS L=14 model=res_high
 C {lab_pin.sym} -540 -160 0 0 {name=l53 lab=ns}
 C {lab_pin.sym} -540 -100 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} -560 -130 0 0 {name=l55 lab=vss}
-T {pg carries the gates of 141 mirror fingers, about 20 pF, so the core pole sits near 5 MHz, far below the zero of the MN2 source capacitance} -700 -70 0 0 0.25 0.25 {}
+T {pg carries the gates of 124 mirror fingers, about 18 pF, so the core pole sits near 5 MHz, far below the zero of the MN2 source capacitance} -700 -70 0 0 0.25 0.25 {}
 T {Start-up: MSP is a weak pull-up, MSN releases it once ng rises, MSI pulls pg down while su is high} -700 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -680 80 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -161,13 +161,13 @@ C {lab_pin.sym} -420 150 0 0 {name=l68 lab=su}
 C {lab_pin.sym} -460 180 0 0 {name=l69 lab=enb}
 C {lab_pin.sym} -420 210 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} -420 180 0 0 {name=l71 lab=vss}
-T {vg_cg: 375 uA (15 fingers) into a CG unit on R_x = 1.5 units, then 10 kohm and 10 pF} 0 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -800 0 0 {name=MPG L=1 W=300 nf=15 mult=1
+T {vg_cg: 188 uA (30 fingers on pl) into a CG unit on R_x (L = 23.31 um, 2.1 kohm), the CG unit current, so rfin follows the R_x drop; then 10 kohm and 10 pF} 0 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -800 0 0 {name=MPG L=1 W=600 nf=30 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 40 -770 0 0 {name=l72 lab=ncg}
-C {lab_pin.sym} 0 -800 0 0 {name=l73 lab=pg}
+C {lab_pin.sym} 0 -800 0 0 {name=l73 lab=pl}
 C {lab_pin.sym} 40 -830 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 40 -800 0 0 {name=l75 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -680 0 0 {name=MRG L=0.15 W=16 nf=4 mult=1
@@ -178,18 +178,10 @@ C {lab_pin.sym} 40 -710 0 0 {name=l76 lab=ncg}
 C {lab_pin.sym} 0 -680 0 0 {name=l77 lab=ncg}
 C {lab_pin.sym} 40 -650 0 0 {name=l78 lab=nrx}
 C {lab_pin.sym} 40 -680 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 40 -580 0 0 {name=RX1 L=7.4 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 40 -580 0 0 {name=RX1 L=23.31 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 40 -610 0 0 {name=l80 lab=nrx}
-C {lab_pin.sym} 40 -550 0 0 {name=l81 lab=nrp}
+C {lab_pin.sym} 40 -550 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 20 -580 0 0 {name=l82 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 40 -480 0 0 {name=RX2 L=7.4 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 40 -510 0 0 {name=l83 lab=nrp}
-C {lab_pin.sym} 40 -450 0 0 {name=l84 lab=vss}
-C {lab_pin.sym} 20 -480 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 140 -480 0 0 {name=RX3 L=7.4 model=res_high_po_2p85 spiceprefix=X mult=1}
-C {lab_pin.sym} 140 -510 0 0 {name=l86 lab=nrp}
-C {lab_pin.sym} 140 -450 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 120 -480 0 0 {name=l88 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 240 -680 0 0 {name=RFG L=8 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 240 -710 0 0 {name=l89 lab=ncg}
 C {lab_pin.sym} 240 -650 0 0 {name=l90 lab=vg_cg}
@@ -197,8 +189,8 @@ C {lab_pin.sym} 220 -680 0 0 {name=l91 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -680 0 0 {name=CFG model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 -710 0 0 {name=l92 lab=vg_cg}
 C {lab_pin.sym} 340 -650 0 0 {name=l93 lab=vss}
-T {vb_sink: 300 uA (12 fingers) into one degenerated sink unit, 1:5 to the CG sink} 500 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 520 -800 0 0 {name=MPK L=1 W=240 nf=12 mult=1
+T {vb_sink: 250 uA (10 fingers) into one degenerated sink unit (8.88 um resistor), 1:6 to the CG sink} 500 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 -800 0 0 {name=MPK L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -214,7 +206,7 @@ C {lab_pin.sym} 540 -710 0 0 {name=l98 lab=nsk}
 C {lab_pin.sym} 500 -680 0 0 {name=l99 lab=nsk}
 C {lab_pin.sym} 540 -650 0 0 {name=l100 lab=nks}
 C {lab_pin.sym} 540 -680 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 540 -580 0 0 {name=RK L=7.4 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 540 -580 0 0 {name=RK L=8.88 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 540 -610 0 0 {name=l102 lab=nks}
 C {lab_pin.sym} 540 -550 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 520 -580 0 0 {name=l104 lab=vss}
@@ -257,7 +249,7 @@ C {lab_pin.sym} 1020 -680 0 0 {name=l124 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -680 0 0 {name=CFB model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -710 0 0 {name=l125 lab=vb_buf}
 C {lab_pin.sym} 1140 -650 0 0 {name=l126 lab=vss}
-T {vb_cs: 6 x 9 fingers, 225 uA a CS unit against 375 uA (15 fingers) a CG unit; the 9:15 ratio balances the outputs at ss_hot} 0 -330 0 0 0.25 0.25 {}
+T {vb_cs: 6 x 9 fingers, 225 uA a CS unit; the CS stage balance is set by the R_CS count against R_CG at ss_hot} 0 -330 0 0 0.25 0.25 {}
 T {Replica: 6 CS units under 2 cascode units, the 15:5 ratio of the CS stage, so nmid copies the CS drain} 0 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -230 0 0 {name=MPC1 L=1 W=180 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -399,3 +391,20 @@ C {lab_pin.sym} 20 440 0 0 {name=l195 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 340 0 0 {name=CFA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 310 0 0 {name=l196 lab=vb_casc}
 C {lab_pin.sym} 160 370 0 0 {name=l197 lab=vss}
+T {pl: MNL copies the core current into MPL, eight 20/1 um fingers, a quarter of the pg density, so the XMPG leg keeps 50 mV of Vds above Vdsat with vg_cg 0.2 V under the supply at 125 C} 0 -1160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -1080 0 0 {name=MPL L=1 W=160 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 40 -1050 0 0 {name=l198 lab=pl}
+C {lab_pin.sym} 0 -1080 0 0 {name=l199 lab=pl}
+C {lab_pin.sym} 40 -1110 0 0 {name=l200 lab=vdd}
+C {lab_pin.sym} 40 -1080 0 0 {name=l201 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -1080 0 0 {name=MNL L=0.5 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -1110 0 0 {name=l202 lab=pl}
+C {lab_pin.sym} 180 -1080 0 0 {name=l203 lab=ng}
+C {lab_pin.sym} 220 -1050 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 220 -1080 0 0 {name=l205 lab=vss}

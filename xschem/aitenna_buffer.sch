@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Output source follower} 0 -360 0 0 0.5 0.5 {}
-T {M_FOL: 60 um in 12 fingers, gm near 40 mS at 4 mA, so the loss into the mixer stays near 3 dB at 1 GHz} 0 -300 0 0 0.25 0.25 {}
-T {M_SINK: 4 buffer-sink units, 4 mA from the 1 mA reference unit in the bias block; L = 0.5 um for output resistance} 0 -270 0 0 0.25 0.25 {}
+T {M_FOL: 200 um in 40 fingers, body on source in its own p-well; the low density keeps its Vgs down, so the sink stays in saturation at 1.62 V and 125 C} 0 -300 0 0 0.25 0.25 {}
+T {M_SINK: 4 buffer-sink units of 80/0.25 um, 4 mA from the 1 mA reference unit in the bias block} 0 -270 0 0 0.25 0.25 {}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -160 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 -120 0 0 {name=p3 lab=vb}
 C {iopin.sym} -200 -200 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -160 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 L=0.15 W=120 nf=24 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=M1 L=0.15 W=200 nf=40 model=nfet_01v8_lvt}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=in}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=out}

@@ -4,17 +4,18 @@ K {}
 V {}
 S {}
 E {}
-T {Cascoded common-source stage} 0 -760 0 0 0.5 0.5 {}
-T {C_C: six 30 um MIM plates, about 11 pF, bottom plate on gcs; with R_B the path corner is near 0.6 MHz} 0 -700 0 0 0.25 0.25 {}
-T {R_B: 25 kohm from the replica, 0.28 us with C_C, so the enable settles in well under 5 us} 0 -670 0 0 0.25 0.25 {}
-T {M_CS: 15 units at about 250 uA, the current ratio to the CG units balances the outputs at ss_hot} 0 -640 0 0 0.25 0.25 {}
-T {M_CASC: 5 units, one third of the M_CS count, so the replica's 2 units match its density} 0 -610 0 0 0.25 0.25 {}
-T {R_CS: 12 load units (L = 10 um) in parallel, about 100 ohm, three times the R_CG count} 0 -580 0 0 0.25 0.25 {}
-T {C_PAD: evens the ncs time constant against ncg, set from the 900 MHz imbalance} 0 -550 0 0 0.25 0.25 {}
+T {Cascoded common-source stage} 0 -800 0 0 0.5 0.5 {}
+T {C_C: 6 plates of 30 x 30 um MIM, about 11 pF, bottom plate on gcs; with R_B the path corner is near 0.6 MHz} 0 -740 0 0 0.25 0.25 {}
+T {R_B: 25 kohm from the replica, 0.28 us with C_C, so the enable settles in well under 5 us} 0 -710 0 0 0.25 0.25 {}
+T {M_CS: 30 units at about 225 uA, twice the landed count, which halves the CS channel noise term at the same current density} 0 -680 0 0 0.25 0.25 {}
+T {M_CASC: 10 units, one third of the M_CS count, so the replica's 6 over 2 units match its density} 0 -650 0 0 0.25 0.25 {}
+T {R_CS: 21 load units (L = 10 um) in parallel, about 61 ohm, set with R_CG from the 900 MHz imbalance at ss_hot} 0 -620 0 0 0.25 0.25 {}
+T {C_PAD: evens the ncs time constant against ncg} 0 -590 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -460 0 0 {name=p2 lab=vb_cs}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=vb_casc}
 C {opin.sym} -300 -500 0 0 {name=p4 lab=ncs}
+C {iopin.sym} -300 -540 0 0 {name=p7 lab=gcs}
 C {iopin.sym} -300 -460 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -420 0 0 {name=p6 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -200 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1}
@@ -67,130 +68,262 @@ C {lab_pin.sym} 420 -30 0 0 {name=l34 lab=nx}
 C {lab_pin.sym} 380 0 0 0 {name=l35 lab=gcs}
 C {lab_pin.sym} 420 30 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 420 0 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=M6 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 20 70 0 0 {name=l38 lab=nx}
-C {lab_pin.sym} -20 100 0 0 {name=l39 lab=gcs}
-C {lab_pin.sym} 20 130 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l41 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=M7 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 120 70 0 0 {name=l42 lab=nx}
-C {lab_pin.sym} 80 100 0 0 {name=l43 lab=gcs}
-C {lab_pin.sym} 120 130 0 0 {name=l44 lab=vss}
-C {lab_pin.sym} 120 100 0 0 {name=l45 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=M8 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 220 70 0 0 {name=l46 lab=nx}
-C {lab_pin.sym} 180 100 0 0 {name=l47 lab=gcs}
-C {lab_pin.sym} 220 130 0 0 {name=l48 lab=vss}
-C {lab_pin.sym} 220 100 0 0 {name=l49 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=M9 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 320 70 0 0 {name=l50 lab=nx}
-C {lab_pin.sym} 280 100 0 0 {name=l51 lab=gcs}
-C {lab_pin.sym} 320 130 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 320 100 0 0 {name=l53 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=M10 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 420 70 0 0 {name=l54 lab=nx}
-C {lab_pin.sym} 380 100 0 0 {name=l55 lab=gcs}
-C {lab_pin.sym} 420 130 0 0 {name=l56 lab=vss}
-C {lab_pin.sym} 420 100 0 0 {name=l57 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=M11 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 20 170 0 0 {name=l58 lab=nx}
-C {lab_pin.sym} -20 200 0 0 {name=l59 lab=gcs}
-C {lab_pin.sym} 20 230 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 20 200 0 0 {name=l61 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 200 0 0 {name=M12 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 120 170 0 0 {name=l62 lab=nx}
-C {lab_pin.sym} 80 200 0 0 {name=l63 lab=gcs}
-C {lab_pin.sym} 120 230 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} 120 200 0 0 {name=l65 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=M13 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 220 170 0 0 {name=l66 lab=nx}
-C {lab_pin.sym} 180 200 0 0 {name=l67 lab=gcs}
-C {lab_pin.sym} 220 230 0 0 {name=l68 lab=vss}
-C {lab_pin.sym} 220 200 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 200 0 0 {name=M14 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 320 170 0 0 {name=l70 lab=nx}
-C {lab_pin.sym} 280 200 0 0 {name=l71 lab=gcs}
-C {lab_pin.sym} 320 230 0 0 {name=l72 lab=vss}
-C {lab_pin.sym} 320 200 0 0 {name=l73 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 200 0 0 {name=M15 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 420 170 0 0 {name=l74 lab=nx}
-C {lab_pin.sym} 380 200 0 0 {name=l75 lab=gcs}
-C {lab_pin.sym} 420 230 0 0 {name=l76 lab=vss}
-C {lab_pin.sym} 420 200 0 0 {name=l77 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M16 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 20 -230 0 0 {name=l78 lab=ncs}
-C {lab_pin.sym} -20 -200 0 0 {name=l79 lab=vb_casc}
-C {lab_pin.sym} 20 -170 0 0 {name=l80 lab=nx}
-C {lab_pin.sym} 20 -200 0 0 {name=l81 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M17 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 120 -230 0 0 {name=l82 lab=ncs}
-C {lab_pin.sym} 80 -200 0 0 {name=l83 lab=vb_casc}
-C {lab_pin.sym} 120 -170 0 0 {name=l84 lab=nx}
-C {lab_pin.sym} 120 -200 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M18 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 220 -230 0 0 {name=l86 lab=ncs}
-C {lab_pin.sym} 180 -200 0 0 {name=l87 lab=vb_casc}
-C {lab_pin.sym} 220 -170 0 0 {name=l88 lab=nx}
-C {lab_pin.sym} 220 -200 0 0 {name=l89 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M19 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 320 -230 0 0 {name=l90 lab=ncs}
-C {lab_pin.sym} 280 -200 0 0 {name=l91 lab=vb_casc}
-C {lab_pin.sym} 320 -170 0 0 {name=l92 lab=nx}
-C {lab_pin.sym} 320 -200 0 0 {name=l93 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M20 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 420 -230 0 0 {name=l94 lab=ncs}
-C {lab_pin.sym} 380 -200 0 0 {name=l95 lab=vb_casc}
-C {lab_pin.sym} 420 -170 0 0 {name=l96 lab=nx}
-C {lab_pin.sym} 420 -200 0 0 {name=l97 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 0 0 0 {name=M6 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 520 -30 0 0 {name=l38 lab=nx}
+C {lab_pin.sym} 480 0 0 0 {name=l39 lab=gcs}
+C {lab_pin.sym} 520 30 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 520 0 0 0 {name=l41 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=M7 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 620 -30 0 0 {name=l42 lab=nx}
+C {lab_pin.sym} 580 0 0 0 {name=l43 lab=gcs}
+C {lab_pin.sym} 620 30 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l45 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 0 0 0 {name=M8 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 720 -30 0 0 {name=l46 lab=nx}
+C {lab_pin.sym} 680 0 0 0 {name=l47 lab=gcs}
+C {lab_pin.sym} 720 30 0 0 {name=l48 lab=vss}
+C {lab_pin.sym} 720 0 0 0 {name=l49 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M9 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 820 -30 0 0 {name=l50 lab=nx}
+C {lab_pin.sym} 780 0 0 0 {name=l51 lab=gcs}
+C {lab_pin.sym} 820 30 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 820 0 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M10 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 920 -30 0 0 {name=l54 lab=nx}
+C {lab_pin.sym} 880 0 0 0 {name=l55 lab=gcs}
+C {lab_pin.sym} 920 30 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 920 0 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=M11 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1020 -30 0 0 {name=l58 lab=nx}
+C {lab_pin.sym} 980 0 0 0 {name=l59 lab=gcs}
+C {lab_pin.sym} 1020 30 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l61 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M12 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1120 -30 0 0 {name=l62 lab=nx}
+C {lab_pin.sym} 1080 0 0 0 {name=l63 lab=gcs}
+C {lab_pin.sym} 1120 30 0 0 {name=l64 lab=vss}
+C {lab_pin.sym} 1120 0 0 0 {name=l65 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=M13 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1220 -30 0 0 {name=l66 lab=nx}
+C {lab_pin.sym} 1180 0 0 0 {name=l67 lab=gcs}
+C {lab_pin.sym} 1220 30 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 0 0 0 {name=M14 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1320 -30 0 0 {name=l70 lab=nx}
+C {lab_pin.sym} 1280 0 0 0 {name=l71 lab=gcs}
+C {lab_pin.sym} 1320 30 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 0 0 0 {name=M15 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1420 -30 0 0 {name=l74 lab=nx}
+C {lab_pin.sym} 1380 0 0 0 {name=l75 lab=gcs}
+C {lab_pin.sym} 1420 30 0 0 {name=l76 lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l77 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 0 0 0 {name=M16 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1520 -30 0 0 {name=l78 lab=nx}
+C {lab_pin.sym} 1480 0 0 0 {name=l79 lab=gcs}
+C {lab_pin.sym} 1520 30 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 1520 0 0 0 {name=l81 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M17 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1620 -30 0 0 {name=l82 lab=nx}
+C {lab_pin.sym} 1580 0 0 0 {name=l83 lab=gcs}
+C {lab_pin.sym} 1620 30 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1620 0 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=M18 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1720 -30 0 0 {name=l86 lab=nx}
+C {lab_pin.sym} 1680 0 0 0 {name=l87 lab=gcs}
+C {lab_pin.sym} 1720 30 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 1720 0 0 0 {name=l89 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M19 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1820 -30 0 0 {name=l90 lab=nx}
+C {lab_pin.sym} 1780 0 0 0 {name=l91 lab=gcs}
+C {lab_pin.sym} 1820 30 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 1820 0 0 0 {name=l93 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 0 0 0 {name=M20 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1920 -30 0 0 {name=l94 lab=nx}
+C {lab_pin.sym} 1880 0 0 0 {name=l95 lab=gcs}
+C {lab_pin.sym} 1920 30 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 1920 0 0 0 {name=l97 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 0 0 0 {name=M21 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2020 -30 0 0 {name=l98 lab=nx}
+C {lab_pin.sym} 1980 0 0 0 {name=l99 lab=gcs}
+C {lab_pin.sym} 2020 30 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=l101 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M22 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2120 -30 0 0 {name=l102 lab=nx}
+C {lab_pin.sym} 2080 0 0 0 {name=l103 lab=gcs}
+C {lab_pin.sym} 2120 30 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 2120 0 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 0 0 0 {name=M23 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2220 -30 0 0 {name=l106 lab=nx}
+C {lab_pin.sym} 2180 0 0 0 {name=l107 lab=gcs}
+C {lab_pin.sym} 2220 30 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 2220 0 0 0 {name=l109 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2300 0 0 0 {name=M24 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2320 -30 0 0 {name=l110 lab=nx}
+C {lab_pin.sym} 2280 0 0 0 {name=l111 lab=gcs}
+C {lab_pin.sym} 2320 30 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 2320 0 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=M25 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2420 -30 0 0 {name=l114 lab=nx}
+C {lab_pin.sym} 2380 0 0 0 {name=l115 lab=gcs}
+C {lab_pin.sym} 2420 30 0 0 {name=l116 lab=vss}
+C {lab_pin.sym} 2420 0 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2500 0 0 0 {name=M26 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2520 -30 0 0 {name=l118 lab=nx}
+C {lab_pin.sym} 2480 0 0 0 {name=l119 lab=gcs}
+C {lab_pin.sym} 2520 30 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 2520 0 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2600 0 0 0 {name=M27 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2620 -30 0 0 {name=l122 lab=nx}
+C {lab_pin.sym} 2580 0 0 0 {name=l123 lab=gcs}
+C {lab_pin.sym} 2620 30 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 2620 0 0 0 {name=l125 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 0 0 0 {name=M28 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2720 -30 0 0 {name=l126 lab=nx}
+C {lab_pin.sym} 2680 0 0 0 {name=l127 lab=gcs}
+C {lab_pin.sym} 2720 30 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 2720 0 0 0 {name=l129 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 0 0 0 {name=M29 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2820 -30 0 0 {name=l130 lab=nx}
+C {lab_pin.sym} 2780 0 0 0 {name=l131 lab=gcs}
+C {lab_pin.sym} 2820 30 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 2820 0 0 0 {name=l133 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2900 0 0 0 {name=M30 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 2920 -30 0 0 {name=l134 lab=nx}
+C {lab_pin.sym} 2880 0 0 0 {name=l135 lab=gcs}
+C {lab_pin.sym} 2920 30 0 0 {name=l136 lab=vss}
+C {lab_pin.sym} 2920 0 0 0 {name=l137 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M31 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 20 -230 0 0 {name=l138 lab=ncs}
+C {lab_pin.sym} -20 -200 0 0 {name=l139 lab=vb_casc}
+C {lab_pin.sym} 20 -170 0 0 {name=l140 lab=nx}
+C {lab_pin.sym} 20 -200 0 0 {name=l141 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M32 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 120 -230 0 0 {name=l142 lab=ncs}
+C {lab_pin.sym} 80 -200 0 0 {name=l143 lab=vb_casc}
+C {lab_pin.sym} 120 -170 0 0 {name=l144 lab=nx}
+C {lab_pin.sym} 120 -200 0 0 {name=l145 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M33 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 220 -230 0 0 {name=l146 lab=ncs}
+C {lab_pin.sym} 180 -200 0 0 {name=l147 lab=vb_casc}
+C {lab_pin.sym} 220 -170 0 0 {name=l148 lab=nx}
+C {lab_pin.sym} 220 -200 0 0 {name=l149 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M34 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 320 -230 0 0 {name=l150 lab=ncs}
+C {lab_pin.sym} 280 -200 0 0 {name=l151 lab=vb_casc}
+C {lab_pin.sym} 320 -170 0 0 {name=l152 lab=nx}
+C {lab_pin.sym} 320 -200 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M35 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 420 -230 0 0 {name=l154 lab=ncs}
+C {lab_pin.sym} 380 -200 0 0 {name=l155 lab=vb_casc}
+C {lab_pin.sym} 420 -170 0 0 {name=l156 lab=nx}
+C {lab_pin.sym} 420 -200 0 0 {name=l157 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=M36 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 520 -230 0 0 {name=l158 lab=ncs}
+C {lab_pin.sym} 480 -200 0 0 {name=l159 lab=vb_casc}
+C {lab_pin.sym} 520 -170 0 0 {name=l160 lab=nx}
+C {lab_pin.sym} 520 -200 0 0 {name=l161 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=M37 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 620 -230 0 0 {name=l162 lab=ncs}
+C {lab_pin.sym} 580 -200 0 0 {name=l163 lab=vb_casc}
+C {lab_pin.sym} 620 -170 0 0 {name=l164 lab=nx}
+C {lab_pin.sym} 620 -200 0 0 {name=l165 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=M38 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 720 -230 0 0 {name=l166 lab=ncs}
+C {lab_pin.sym} 680 -200 0 0 {name=l167 lab=vb_casc}
+C {lab_pin.sym} 720 -170 0 0 {name=l168 lab=nx}
+C {lab_pin.sym} 720 -200 0 0 {name=l169 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M39 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 820 -230 0 0 {name=l170 lab=ncs}
+C {lab_pin.sym} 780 -200 0 0 {name=l171 lab=vb_casc}
+C {lab_pin.sym} 820 -170 0 0 {name=l172 lab=nx}
+C {lab_pin.sym} 820 -200 0 0 {name=l173 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=M40 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 920 -230 0 0 {name=l174 lab=ncs}
+C {lab_pin.sym} 880 -200 0 0 {name=l175 lab=vb_casc}
+C {lab_pin.sym} 920 -170 0 0 {name=l176 lab=nx}
+C {lab_pin.sym} 920 -200 0 0 {name=l177 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 0 -400 0 0 {name=R2 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 0 -430 0 0 {name=l98 lab=vdd}
-C {lab_pin.sym} 0 -370 0 0 {name=l99 lab=ncs}
-C {lab_pin.sym} -20 -400 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 0 -430 0 0 {name=l178 lab=vdd}
+C {lab_pin.sym} 0 -370 0 0 {name=l179 lab=ncs}
+C {lab_pin.sym} -20 -400 0 0 {name=l180 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 60 -400 0 0 {name=R3 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 60 -430 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 60 -370 0 0 {name=l102 lab=ncs}
-C {lab_pin.sym} 40 -400 0 0 {name=l103 lab=vss}
+C {lab_pin.sym} 60 -430 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 60 -370 0 0 {name=l182 lab=ncs}
+C {lab_pin.sym} 40 -400 0 0 {name=l183 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 120 -400 0 0 {name=R4 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 120 -430 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 120 -370 0 0 {name=l105 lab=ncs}
-C {lab_pin.sym} 100 -400 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 120 -430 0 0 {name=l184 lab=vdd}
+C {lab_pin.sym} 120 -370 0 0 {name=l185 lab=ncs}
+C {lab_pin.sym} 100 -400 0 0 {name=l186 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 180 -400 0 0 {name=R5 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 180 -430 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 180 -370 0 0 {name=l108 lab=ncs}
-C {lab_pin.sym} 160 -400 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 180 -430 0 0 {name=l187 lab=vdd}
+C {lab_pin.sym} 180 -370 0 0 {name=l188 lab=ncs}
+C {lab_pin.sym} 160 -400 0 0 {name=l189 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 240 -400 0 0 {name=R6 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 240 -430 0 0 {name=l110 lab=vdd}
-C {lab_pin.sym} 240 -370 0 0 {name=l111 lab=ncs}
-C {lab_pin.sym} 220 -400 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 240 -430 0 0 {name=l190 lab=vdd}
+C {lab_pin.sym} 240 -370 0 0 {name=l191 lab=ncs}
+C {lab_pin.sym} 220 -400 0 0 {name=l192 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 300 -400 0 0 {name=R7 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 300 -430 0 0 {name=l113 lab=vdd}
-C {lab_pin.sym} 300 -370 0 0 {name=l114 lab=ncs}
-C {lab_pin.sym} 280 -400 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 300 -430 0 0 {name=l193 lab=vdd}
+C {lab_pin.sym} 300 -370 0 0 {name=l194 lab=ncs}
+C {lab_pin.sym} 280 -400 0 0 {name=l195 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 360 -400 0 0 {name=R8 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 360 -430 0 0 {name=l116 lab=vdd}
-C {lab_pin.sym} 360 -370 0 0 {name=l117 lab=ncs}
-C {lab_pin.sym} 340 -400 0 0 {name=l118 lab=vss}
+C {lab_pin.sym} 360 -430 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} 360 -370 0 0 {name=l197 lab=ncs}
+C {lab_pin.sym} 340 -400 0 0 {name=l198 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 420 -400 0 0 {name=R9 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 420 -430 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 420 -370 0 0 {name=l120 lab=ncs}
-C {lab_pin.sym} 400 -400 0 0 {name=l121 lab=vss}
+C {lab_pin.sym} 420 -430 0 0 {name=l199 lab=vdd}
+C {lab_pin.sym} 420 -370 0 0 {name=l200 lab=ncs}
+C {lab_pin.sym} 400 -400 0 0 {name=l201 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 480 -400 0 0 {name=R10 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 480 -430 0 0 {name=l122 lab=vdd}
-C {lab_pin.sym} 480 -370 0 0 {name=l123 lab=ncs}
-C {lab_pin.sym} 460 -400 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 480 -430 0 0 {name=l202 lab=vdd}
+C {lab_pin.sym} 480 -370 0 0 {name=l203 lab=ncs}
+C {lab_pin.sym} 460 -400 0 0 {name=l204 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 540 -400 0 0 {name=R11 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 540 -430 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 540 -370 0 0 {name=l126 lab=ncs}
-C {lab_pin.sym} 520 -400 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 540 -430 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 540 -370 0 0 {name=l206 lab=ncs}
+C {lab_pin.sym} 520 -400 0 0 {name=l207 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 600 -400 0 0 {name=R12 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 600 -430 0 0 {name=l128 lab=vdd}
-C {lab_pin.sym} 600 -370 0 0 {name=l129 lab=ncs}
-C {lab_pin.sym} 580 -400 0 0 {name=l130 lab=vss}
+C {lab_pin.sym} 600 -430 0 0 {name=l208 lab=vdd}
+C {lab_pin.sym} 600 -370 0 0 {name=l209 lab=ncs}
+C {lab_pin.sym} 580 -400 0 0 {name=l210 lab=vss}
 C {sky130_fd_pr/res_high_po_2p85.sym} 660 -400 0 0 {name=R13 L=10 model=res_high_po_2p85}
-C {lab_pin.sym} 660 -430 0 0 {name=l131 lab=vdd}
-C {lab_pin.sym} 660 -370 0 0 {name=l132 lab=ncs}
-C {lab_pin.sym} 640 -400 0 0 {name=l133 lab=vss}
-T {C_WIRE: estimated gcs wire load and the C_C bottom plate (15 fF + about 100 fF), which the MIM model lacks; simulation only, dropped once the cell is extracted} -400 80 0 0 0.25 0.25 {}
-C {capa.sym} -200 0 0 0 {name=C8 value=115f m=1 lvs_ignore=open}
-C {lab_pin.sym} -200 -30 0 0 {name=l134 lab=gcs}
-C {lab_pin.sym} -200 30 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 660 -430 0 0 {name=l211 lab=vdd}
+C {lab_pin.sym} 660 -370 0 0 {name=l212 lab=ncs}
+C {lab_pin.sym} 640 -400 0 0 {name=l213 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 720 -400 0 0 {name=R14 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 720 -430 0 0 {name=l214 lab=vdd}
+C {lab_pin.sym} 720 -370 0 0 {name=l215 lab=ncs}
+C {lab_pin.sym} 700 -400 0 0 {name=l216 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 780 -400 0 0 {name=R15 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 780 -430 0 0 {name=l217 lab=vdd}
+C {lab_pin.sym} 780 -370 0 0 {name=l218 lab=ncs}
+C {lab_pin.sym} 760 -400 0 0 {name=l219 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 840 -400 0 0 {name=R16 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 840 -430 0 0 {name=l220 lab=vdd}
+C {lab_pin.sym} 840 -370 0 0 {name=l221 lab=ncs}
+C {lab_pin.sym} 820 -400 0 0 {name=l222 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 -400 0 0 {name=R17 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 900 -430 0 0 {name=l223 lab=vdd}
+C {lab_pin.sym} 900 -370 0 0 {name=l224 lab=ncs}
+C {lab_pin.sym} 880 -400 0 0 {name=l225 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 960 -400 0 0 {name=R18 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 960 -430 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 960 -370 0 0 {name=l227 lab=ncs}
+C {lab_pin.sym} 940 -400 0 0 {name=l228 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1020 -400 0 0 {name=R19 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 1020 -430 0 0 {name=l229 lab=vdd}
+C {lab_pin.sym} 1020 -370 0 0 {name=l230 lab=ncs}
+C {lab_pin.sym} 1000 -400 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1080 -400 0 0 {name=R20 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 1080 -430 0 0 {name=l232 lab=vdd}
+C {lab_pin.sym} 1080 -370 0 0 {name=l233 lab=ncs}
+C {lab_pin.sym} 1060 -400 0 0 {name=l234 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 -400 0 0 {name=R21 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 1140 -430 0 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 1140 -370 0 0 {name=l236 lab=ncs}
+C {lab_pin.sym} 1120 -400 0 0 {name=l237 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 -400 0 0 {name=R22 L=10 model=res_high_po_2p85}
+C {lab_pin.sym} 1200 -430 0 0 {name=l238 lab=vdd}
+C {lab_pin.sym} 1200 -370 0 0 {name=l239 lab=ncs}
+C {lab_pin.sym} 1180 -400 0 0 {name=l240 lab=vss}
