@@ -39,7 +39,7 @@ def netlists():
 
 
 def test_known_split():
-    result = run(CASES / "budget.raw")
+    result = run(CASES / "budget_raw.txt")
 
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
@@ -49,7 +49,7 @@ def test_known_split():
 
 
 def test_unplaced_device_is_named():
-    result = run(CASES / "budget.raw")
+    result = run(CASES / "budget_raw.txt")
 
     assert "no rule places xdut.xcg.xr5, counted in other" in result.stderr
     assert "xdut.xcs.xr1" not in result.stderr
@@ -87,7 +87,7 @@ def test_generators_are_not_counted_twice():
 
 
 def test_missing_file_fails():
-    result = run(CASES / "absent.raw")
+    result = run(CASES / "absent_raw.txt")
 
     assert result.returncode == 1
     assert "no such file" in result.stderr
@@ -95,15 +95,15 @@ def test_missing_file_fails():
 
 
 def test_missing_netlist_fails():
-    result = run(CASES / "budget.raw", cells=CASES / "absent.spice")
+    result = run(CASES / "budget_raw.txt", cells=CASES / "absent.spice")
 
     assert result.returncode == 1
     assert "no such file" in result.stderr
 
 
 @pytest.mark.parametrize("name, message", [
-    ("garbled.raw", "'4.0e-9.5' of onoise_r.xsource.rbond is not a number"),
-    ("truncated.raw", "numbers where 2 points of 4 variables need 10"),
+    ("garbled_raw.txt", "'4.0e-9.5' of onoise_r.xsource.rbond is not a number"),
+    ("truncated_raw.txt", "numbers where 2 points of 4 variables need 10"),
 ])
 def test_garbled_file_fails(name, message):
     result = run(CASES / name)
@@ -115,7 +115,7 @@ def test_garbled_file_fails(name, message):
 
 def test_parts_that_miss_the_total_fail():
     top, definitions, leaves = netlists()
-    row = noise_budget.spot_row(noise_budget.read_raw(CASES / "budget.raw"), 500e6)
+    row = noise_budget.spot_row(noise_budget.read_raw(CASES / "budget_raw.txt"), 500e6)
 
     # Drop one CS unit, so the parts fall short of the input noise
     row = {name: value for name, value in row.items() if ".xcs.xm3." not in name}
@@ -128,14 +128,14 @@ def test_device_absent_from_the_netlist_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text((CASES / "deck.sp").read_text().replace("xloadn outn", "xloadq outn"))
 
-    result = run(CASES / "budget.raw", deck=deck)
+    result = run(CASES / "budget_raw.txt", deck=deck)
 
     assert result.returncode == 1
     assert "no 'xloadn' in the top level" in result.stderr
 
 
 def test_spot_must_be_in_the_file():
-    columns = noise_budget.read_raw(CASES / "budget.raw")
+    columns = noise_budget.read_raw(CASES / "budget_raw.txt")
 
     with pytest.raises(MeasureError, match="no point at 7.5e"):
         noise_budget.spot_row(columns, 750e6)
