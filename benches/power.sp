@@ -16,7 +16,7 @@ xloadn outn vdd 0 aitenna_mixer_input
 .control
 set num_threads=1
 save vdd vdd#branch
-tran 1n 8u 0 10n
+tran 1n 8u 0 100n
 meas tran supply_a avg i(vdd) from=7u to=8u
 meas tran supply_v avg v(vdd) from=7u to=8u
 let power_mw = -1000 * supply_a * supply_v

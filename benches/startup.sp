@@ -43,7 +43,14 @@ wrdata on.dat i_on
 let on_current_ma = 1000 * i_on
 echo "on_current_ma = $&on_current_ma"
 
-tran 2n 16u 0 10n
+* step at most 10 ns until 7 us, 1 us past the 5 us limit after the events, then relax it for the final value
+* With no tmax given, tran steps at most tstep until nostepsizelimit is set and at most tstop/50 after,
+* and resume makes that choice again, so the step is relaxed where the run stops.
+stop when time > 7u
+tran 10n 16u
+delete all
+set nostepsizelimit
+resume
 let i_supply = -i(vdda)
 wrdata enable.dat i_supply
 let i_supply = -i(vddb)

@@ -161,8 +161,8 @@ C {lab_pin.sym} -420 150 0 0 {name=l68 lab=su}
 C {lab_pin.sym} -460 180 0 0 {name=l69 lab=enb}
 C {lab_pin.sym} -420 210 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} -420 180 0 0 {name=l71 lab=vss}
-T {vg_cg: 188 uA (30 fingers on pl) into a CG unit on R_x (L = 23.31 um, 2.1 kohm), the CG unit current, so rfin follows the R_x drop; then 10 kohm and 10 pF} 0 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -800 0 0 {name=MPG L=1 W=600 nf=30 mult=1
+T {vg_cg: 188 uA (45 fingers on pl) into a CG unit on R_x (L = 23.98 um, 2.2 kohm), the CG unit current, so rfin follows the R_x drop; then 10 kohm and 10 pF} 0 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -800 0 0 {name=MPG L=1 W=900 nf=45 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 40 -710 0 0 {name=l76 lab=ncg}
 C {lab_pin.sym} 0 -680 0 0 {name=l77 lab=ncg}
 C {lab_pin.sym} 40 -650 0 0 {name=l78 lab=nrx}
 C {lab_pin.sym} 40 -680 0 0 {name=l79 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 40 -580 0 0 {name=RX1 L=23.31 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 40 -580 0 0 {name=RX1 L=23.98 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 40 -610 0 0 {name=l80 lab=nrx}
 C {lab_pin.sym} 40 -550 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 20 -580 0 0 {name=l82 lab=vss}
@@ -391,8 +391,8 @@ C {lab_pin.sym} 20 440 0 0 {name=l195 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 340 0 0 {name=CFA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 310 0 0 {name=l196 lab=vb_casc}
 C {lab_pin.sym} 160 370 0 0 {name=l197 lab=vss}
-T {pl: MNL copies the core current into MPL, eight 20/1 um fingers, a quarter of the pg density, so the XMPG leg keeps 50 mV of Vds above Vdsat with vg_cg 0.2 V under the supply at 125 C} 0 -1160 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 20 -1080 0 0 {name=MPL L=1 W=160 nf=8 mult=1
+T {pl: MNL copies the core current into MPL, twelve 20/1 um fingers, a sixth of the pg density, so the XMPG leg keeps 50 mV of Vds above Vdsat with vg_cg 0.2 V under the supply at 125 C} 0 -1160 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 -1080 0 0 {name=MPL L=1 W=240 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
