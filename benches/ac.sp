@@ -29,6 +29,12 @@ meas ac balance_150_db find balance at=150e6
 meas ac balance_500_db find balance at=500e6
 meas ac balance_900_db find balance at=900e6
 
+* resistance seen at the pin, where S11 is set by Rin
+let zpin = 50 * v(pin) / (v(emf) - v(pin))
+let rpin = real(zpin)
+meas ac rin_150_ohm find rpin at=150e6
+meas ac rin_1g_ohm find rpin at=1e9
+
 * curves for the datasheet
 set wr_singlescale
 set wr_vecnames

@@ -129,6 +129,84 @@ Second review
        rfin, gcs, vss and the load nets, and gain, S11 and NF are judged on that netlist.
      - signoff/pending (layout).
 
+Review of the noise and layout step
+-----------------------------------
+
+The revised plan for closing the noise figure and drawing the core was reviewed by one reviewer who
+had no part in it, from the specification, the plan and the landed netlists and runs, by hand
+calculation only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Centring Rin with 1.38 times the CG current through the same R_CG takes outp to about 0.03 V
+       at ss_hot_lowres, below the buffer sink's Vdsat.
+     - serious
+     - The CG current stays at 1.5 mA and its transconductance comes from eight units at lower
+       density. R_CG gains a fifth unit, which raises ncg. The followers are 200 um wide, so their
+       Vgs is lower. The buffer sinks keep 142 mV at ss_hot_lowres.
+     - row margin_buffer_sink (``margins.margin_buffer_sink_v``) at every corner, on the schematic
+       leaves.
+   * - N2
+     - Closing NF before Rin undoes itself, because the CS, R_CS and buffer terms grow as
+       (1 + Rs/Rin)^2, and full centring needs about 40.7 mW.
+     - serious
+     - Rin and gm_CS sized as one change: 30 CS units at the landed density with R_CS of 21 units set
+       from the 900 MHz imbalance at ss_hot, and Rin held near 53 ohm at tt and below 79 ohm
+       everywhere. The attempts are in doc/failures.md. Power is 35.6 mW at tt, and C_C and R_B are
+       unchanged, so start-up holds.
+     - rows nf, s11, power, startup_enable; the noise budget of the datasheet (``make
+       noise-budget``) at tt and ss_hot_lowres.
+   * - N3
+     - The CG column is against the supply at 125 C. vdd - vg_cg is 0.18 V, the replica feed XMPG is
+       in triode and the CG sink is 40 mV past saturation at ss_hot_lowres.
+     - serious
+     - Eight CG units at lower density lower the CG's Vgs, the sink has six units at 250 uA over
+       longer resistors, and XMPG mirrors from its own low-density diode MPL, so its Vdsat is lower.
+       R_x shares the column between the sink and XMPG.
+     - rows margin_sink_cg and margin_replica_feed at every corner (lowest 59 and 56 mV, at
+       ss_hot_lowres).
+   * - N4
+     - Moving the replicas into the drawn core leaves the schematic leaves without a diode on vb_cs,
+       and the gcs estimate would move the CS path by 0.09 dB.
+     - serious
+     - The replicas stay in aitenna_bias. aitenna_core instantiates the unchanged leaves, every leaf
+       stays listed, and gcs is a port of the CS leaf, so the 115 fF estimate sits in the schematic
+       composition and the top level rather than in the drawn cell.
+     - rows imbalance, iip3 and nf_vs_baseline on benches/leaves.spice; LVS of aitenna_core.
+   * - N5
+     - The function bench's device probes fail on the extracted core, and its 20 ps step through 3 us
+       of settling would take 15 to 20 minutes a corner there.
+     - serious
+     - Device margins moved to the margins bench on the schematic leaves. The function bench keeps
+       labelled nets only and takes the 20 ps step from 2.986 us, in its tone window.
+     - rows function_tt, function and mixer_on; the CI time in the README.
+   * - N6
+     - The budget table was stale.
+     - minor
+     - Budgets rewritten from the landed runs.
+     - the datasheet.
+   * - N7
+     - A 42 to 60 ohm Rin window does not fit the 1.45 times spread.
+     - minor
+     - The window is the S11 target's, 32 to 79 ohm. The resistance at the pin at 150 MHz now spans
+       45 ohm (ss_cold) to 64 ohm (ss_hot) over the corners and 71 ohm at the high-poly crossing
+       (``ac.rin_150_ohm``, ``signoff sim`` on the schematic and ``make crossings``).
+     - row s11 at every corner, rows nf_fast_hot and s11_fast_hot, doc/crossings.md.
+   * - N8
+     - The kit's models have no gate resistance and Magic's extraction adds none over the channel.
+     - minor
+     - Every CG and CS finger is contacted at both ends. The finger resistance is estimated from the
+       drawn geometry and its effect is in the noise budget.
+     - the datasheet's noise budget; doc/layout.md.
+
 Later changes
 -------------
 

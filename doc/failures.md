@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, and the last from a transient bench of the bias block alone that has since been removed.
+Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, and the last two from the resizing for noise and match.
 
 ## CG gain 2.4 dB low with the gate on a bare replica
 
@@ -46,3 +46,39 @@ current by 1.36 times there while the follower's Vgs grows with body effect. The
 With ngspice's default trapezoidal rule the bias block alone showed a slowly decaying current of
 about 0.4 mA in the PMOS well junctions after the enable edge, and its settling time read 13 us. The
 block's own transient check uses Gear integration, which does not show it.
+
+## Noise figure above 4.8 dB at 125 C
+
+The first complete circuit read 4.96 dB at ss_hot and 5.15 dB at ss_hot_lowres in the noise bench.
+A .noise run with device contributions at 500 MHz (now `make noise-budget`) split F - 1 = 2.19 at
+ss_hot_lowres into CS 0.96, R_CG 0.34, sink 0.34, buffers 0.33, R_CS 0.14 and CG 0.07. The CS term
+is about gamma / (gm_CS Rs), and the balance ties only the products gm_CG R_CG and gm_CS R_CS, so
+gm_CS can rise with R_CS lowered by the same factor. The input resistance also had to come down from
+69 ohm at tt, because it reached 84 ohm at ss_hot and 96 ohm at the ff, 1.62 V, 125 C, high-poly
+crossing. The attempts below were run in a sizing netlist of the leaf cells at the five corners and
+both ff, 1.62 V, 125 C crossings, which is not kept in the project. The last one was then netlisted
+from the schematics and checked with `signoff sim`.
+
+1. Six CG units at the landed 1.5 mA and 30 CS units with 24 R_CS units: 4.25 and 4.44 dB at
+   ss_hot and ss_hot_lowres, but the outputs were 1.5 dB apart at ss_hot, S11 was -12.3 dB at
+   ss_hot, and the replica feed XMPG was 28 mV into triode at ss_hot_lowres.
+2. Twelve CG units and twelve sink units at lower density, with 200 um followers: the sink and
+   buffer margins rose to 80 and 60 mV, but rfin carried 2.07 pF against 1.16 pF before, and S11
+   fell to -11.6 dB at ss_hot and -9.8 dB at the high-poly crossing. Each CG unit adds about 49 fF
+   at rfin, each CS unit 23 fF through C_C and each sink unit 27 fF.
+3. Six CG and six sink units, a fifth R_CG unit and R_CS rebalanced: 4.51 dB and -13.3 dB, with XMPG
+   28 mV and the sink 9 mV short of 50 mV at ss_hot_lowres.
+4. Eight CG units at 188 uA, the CG replica fed from its own low-Vdsat PMOS leg (MNL and MPL in the
+   bias), and R_x raised to share the column between XMPG and the sink: 4.42 dB at ss_hot_lowres,
+   S11 -13.9 dB at ss_hot, and every margin 56 mV or more. This is the design now.
+
+The design now reads F - 1 = 1.66 at ss_hot_lowres (CS 0.60, sink 0.37, R_CG 0.33, buffers 0.24),
+from `make noise-budget`.
+
+## CG replica feed in triode at 125 C
+
+At ss_hot_lowres vg_cg sat 0.18 V under the supply, and XMPG, the PMOS mirror that feeds the CG
+replica, was 68 mV into triode (margins bench on the first sizing). Its Vdsat is set by the core
+diode MP2, which every mirror shares. XMPG now mirrors from its own diode MPL, twelve 20/1 um
+fingers fed with the core current by MNL, a sixth of the pg density, so its Vdsat is lower. With
+eight CG units at lower density the CG's Vgs falls too, and XMPG keeps 56 mV at ss_hot_lowres.
