@@ -1,13 +1,13 @@
 # Aitenna build and checks
 
-CELLS := aitenna_bias aitenna_cg aitenna_cs aitenna_buffer
+CELLS := aitenna_bias aitenna_cg aitenna_cs aitenna_buffer aitenna_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := ac noise power function
 PYTHON ?= python3
 
-.PHONY: all netlist bench plots crossings noise-budget test check clean
+.PHONY: all netlist layout bench plots crossings noise-budget test check clean
 
 all: netlist bench
 
@@ -19,6 +19,16 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@echo "netlisting $*"
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile xschem/xschemrc -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# the core netlist carries its leaves, so it follows them
+build/xschem/aitenna_core.spice: xschem/aitenna_cg.sch xschem/aitenna_cs.sch xschem/aitenna_buffer.sch \
+  xschem/aitenna_cg.sym xschem/aitenna_cs.sym xschem/aitenna_buffer.sym
+
+# draw the core; a script that stops early leaves no GDS
+layout:
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aitenna_core.tcl < /dev/null
+	@test -s build/layout/aitenna_core.gds || { echo "the layout script wrote no GDS"; exit 1; }
 
 # main benches at the typical corner, then the table
 bench: netlist
@@ -58,7 +68,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # everything from source, then every configuration in full
-check: clean netlist test
+check: clean netlist layout test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

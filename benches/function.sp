@@ -15,6 +15,10 @@ xdut rfin outp outn en vdd 0 aitenna
 xloadp outp vdd 0 aitenna_mixer_input
 xloadn outn vdd 0 aitenna_mixer_input
 
+* use KLU, because the extracted core's matrix solves several times faster with it; a noise bench
+* keeps the default solver, since KLU breaks .noise
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -29,6 +29,10 @@ xloadnb outnb vddb 0 aitenna_mixer_input
 * the forced operating point must be the running one, never the zero-current state
 .nodeset v(xduta.vg_cg)=1.3 v(xduta.vb_sink)=1.05 v(xduta.vb_cs)=0.72 v(xduta.vb_casc)=1.15 v(xduta.vb_buf)=1.15
 
+* use KLU, because the extracted core's matrix solves several times faster with it; a noise bench
+* keeps the default solver, since KLU breaks .noise
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -4,17 +4,11 @@
 
 * blocks
 xbias en vg_cg vb_sink vb_cs vb_casc vb_buf vdd vss aitenna_bias
-xcg rfin vg_cg vb_sink ncg vdd vss aitenna_cg
-xcs rfin vb_cs vb_casc ncs gcs vdd vss aitenna_cs
-xbufp ncg outp vb_buf vdd vss aitenna_buffer
-xbufn ncs outn vb_buf vdd vss aitenna_buffer
+xcore rfin vg_cg vb_sink vb_cs vb_casc vb_buf outp outn vdd vss aitenna_core
 
-* estimated wire loads, removed once the core is extracted
+* estimated wire loads of the routes between the core, the bias block, the pad and the mixer;
+* the nets inside the core come from its extracted layout
 cw_rfin rfin vss 40f
-cw_ncg ncg vss 20f
-cw_ncs ncs vss 20f
-* gcs carries the C_C bottom plate (about 100 fF), which the MIM model lacks
-cw_gcs gcs vss 115f
 cw_outp outp vss 30f
 cw_outn outn vss 30f
 cw_vg_cg vg_cg vss 10f
