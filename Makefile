@@ -57,11 +57,51 @@ crossings: netlist
 
 # excess noise factor by block at 500 MHz, outside CI
 NOISE_BUDGET_CORNERS := tt ss_hot_lowres
-noise-budget: netlist
+
+# finger gate resistance of all CS and of all CG units, estimated from the drawn units (Core layout, Gate resistance)
+NOISE_BUDGET_RG_CS := 1.7
+NOISE_BUDGET_RG_CG := 6.3
+NOISE_BUDGET_GATE := build/noise_budget/gate
+NOISE_BUDGET_LEAVES := $(patsubst %,$(NOISE_BUDGET_GATE)/%.spice,aitenna_bias aitenna_cg aitenna_cs aitenna_buffer)
+
+# move the gates on net $(1) onto a piece of it (NET__fingers) behind one ideal resistor of $(2) ohm
+define noise_budget_gate
+	@mkdir -p $(@D)
+	sed -E -e 's/^(XM[0-9]+ [^ ]+ )$(1) /\1$(1)__fingers /' -e '/^\.ends/i Rgate $(1) $(1)__fingers $(2)' $< > $@.tmp
+	@grep -q '^XM[0-9]* [^ ]* $(1)__fingers ' $@.tmp || { echo "no gate on $(1) in $<"; exit 1; }
+	@test "$$(grep -c '^Rgate ' $@.tmp)" = 1 || { echo "$< must hold exactly one .ends"; exit 1; }
+	@mv $@.tmp $@
+endef
+
+$(NOISE_BUDGET_GATE)/aitenna_cs.spice: build/xschem/aitenna_cs.spice Makefile
+	$(call noise_budget_gate,gcs,$(NOISE_BUDGET_RG_CS))
+
+$(NOISE_BUDGET_GATE)/aitenna_cg.spice: build/xschem/aitenna_cg.spice Makefile
+	$(call noise_budget_gate,vg_cg,$(NOISE_BUDGET_RG_CG))
+
+$(NOISE_BUDGET_GATE)/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+# simulate one noise-budget configuration at the corner of the loop and print its table
+noise_budget_run = signoff sim benches/$(1).toml noise_budget --corner $$corner > build/noise_budget/$(1).log 2>&1 \
+  || { cat build/noise_budget/$(1).log; exit 1; }; \
+  grep -e '^|' -e '^no rule' build/signoff/$(1).sim.noise_budget/spec/noise_budget/$$corner/post.log \
+  || { cat build/noise_budget/$(1).log; exit 1; };
+
+noise-budget: netlist $(NOISE_BUDGET_LEAVES)
+	@test -s build/layout/aitenna_core.mag || { echo "no drawn core in build/layout (make layout)"; exit 1; }
 	@for corner in $(NOISE_BUDGET_CORNERS); do \
-	  echo "noise budget at $$corner"; \
-	  signoff sim benches/noise_budget.toml noise_budget --corner $$corner || exit 1; \
-	  grep -e '^|' -e '^no rule' build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log || exit 1; \
+	  echo "noise budget at $$corner, schematic leaves"; \
+	  $(call noise_budget_run,noise_budget) \
+	  echo "noise budget at $$corner, schematic leaves with $(NOISE_BUDGET_RG_CS) ohm in series with the CS gates and $(NOISE_BUDGET_RG_CG) ohm with the CG gates"; \
+	  echo "The gate resistances are estimates from the drawn geometry. Their ideal resistors exist only in the simulation copy of the leaf netlists in $(NOISE_BUDGET_GATE)."; \
+	  $(call noise_budget_run,noise_budget_gate) \
+	  $(PYTHON) -m measure.noise_budget --label "gate resistance" --compare \
+	    build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log \
+	    build/signoff/noise_budget_gate.sim.noise_budget/spec/noise_budget/$$corner/post.log || exit 1; \
+	  echo "noise budget at $$corner, whole circuit with the extracted core and its wiring by net"; \
+	  $(call noise_budget_run,noise_budget_extracted) \
 	done
 
 test:

@@ -24,7 +24,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save pin outp outn rfin xdut.vg_cg xdut.vb_sink xdut.vb_cs xdut.vb_casc xdut.vb_buf xdut.ncg xdut.ncs vdd#branch
+save pin outp outn rfin xdut.vg_cg xdut.vb_sink xdut.vb_cs xdut.vb_casc xdut.vb_buf xdut.xcore.ncg xdut.xcore.ncs vdd#branch
 
 * settle from the enable edge with a coarse step, then take 20 ps steps through the tone
 * With no tmax given, tran steps at most tstop/50 while nostepsizelimit is set and at most tstep once it
@@ -43,8 +43,8 @@ meas tran dc_vb_sink_v avg v(xdut.vb_sink) from=2.9u to=3u
 meas tran dc_vb_cs_v avg v(xdut.vb_cs) from=2.9u to=3u
 meas tran dc_vb_casc_v avg v(xdut.vb_casc) from=2.9u to=3u
 meas tran dc_vb_buf_v avg v(xdut.vb_buf) from=2.9u to=3u
-meas tran dc_ncg_v avg v(xdut.ncg) from=2.9u to=3u
-meas tran dc_ncs_v avg v(xdut.ncs) from=2.9u to=3u
+meas tran dc_ncg_v avg v(xdut.xcore.ncg) from=2.9u to=3u
+meas tran dc_ncs_v avg v(xdut.xcore.ncs) from=2.9u to=3u
 meas tran dc_outp_v avg v(outp) from=2.9u to=3u
 meas tran dc_outn_v avg v(outn) from=2.9u to=3u
 meas tran supply_a avg i(vdd) from=2.9u to=3u

@@ -5,17 +5,29 @@ import math
 import os
 import re
 import sys
+from collections import Counter
 from dataclasses import dataclass, field
 
 from measure import MeasureError, emit, fail, progress
 from measure.noise import BOLTZMANN, EDGE, T0, noise_factor
 
-BLOCKS = ["cs", "r_cg", "sink", "buffers", "r_cs", "cg", "other"]
+BLOCKS = ["cs", "r_cg", "sink", "buffers", "r_cs", "cg", "r_gate", "wiring", "other"]
 LABELS = {
     "cs": "CS", "r_cg": "R_CG", "sink": "sink", "buffers": "buffers",
-    "r_cs": "R_CS", "cg": "CG", "other": "other",
+    "r_cs": "R_CS", "cg": "CG", "r_gate": "R_G", "wiring": "wiring", "other": "other",
 }
+
+# Rows printed only when a run has such devices
+OPTIONAL = {"r_gate", "wiring"}
+
 RAILS = {"vdd", "vss", "0"}
+
+# Cells whose devices are placed by their terminals: the flat extracted core and its schematic leaves
+CORE_CELLS = {"aitenna_core", "aitenna_cg", "aitenna_cs"}
+EXTRACTED_CELL = "aitenna_core"
+
+# Nets that an ideal gate resistor may split in a schematic leaf
+GATE_NETS = {"gcs", "vg_cg"}
 
 # Largest gap between the parts and the total, as a fraction of the total
 TOLERANCE = 0.01
@@ -70,7 +82,7 @@ def read_raw(path):
         if len(fields) < 2 or fields[0] != str(offset):
             raise MeasureError(f"{path}:{number + 1}: variable {offset} is missing or garbled")
         names.append(fields[1])
-    duplicates = sorted({name for name in names if names.count(name) > 1})
+    duplicates = sorted(name for name, times in Counter(names).items() if times > 1)
     if duplicates:
         raise MeasureError(f"{path}: vector names repeated: {' '.join(duplicates)}")
     number += 1
@@ -226,6 +238,11 @@ class Device:
     leaf: bool
     nested: bool = False
 
+    @property
+    def primitive(self):
+        """An ideal element of the netlist rather than an instance of a kit subcircuit."""
+        return not self.path.rsplit(".", 1)[-1].startswith("x")
+
 
 def locate(element, top, definitions, leaves):
     """Leaf instance that holds a noisy element named as ngspice names it (m.xdut.xcs.xm1.m...)."""
@@ -251,12 +268,44 @@ def locate(element, top, definitions, leaves):
     raise MeasureError(f"noise of {element}: its path ends on a subcircuit of the netlists")
 
 
+def net(node):
+    """Schematic net of a node, without the piece that extraction appends after a double underscore."""
+    return node.split("__", 1)[0]
+
+
 def _gate(device):
-    return device.nodes[1] if device.kind == "m" and len(device.nodes) >= 2 else None
+    return net(device.nodes[1]) if device.kind == "m" and len(device.nodes) >= 2 else None
+
+
+def _diffusions(device):
+    # Extraction may swap drain and source, so the rules read them as a pair
+    if device.kind != "m" or len(device.nodes) < 3:
+        return set()
+    return {net(device.nodes[0]), net(device.nodes[2])}
 
 
 def _ends(device):
-    return set(device.nodes[:2]) if device.kind == "r" else set()
+    return {net(node) for node in device.nodes[:2]} if device.kind == "r" else set()
+
+
+def wire_net(device):
+    """Net of an ideal resistor whose two ends are pieces of one net."""
+    if len(device.nodes) < 2:
+        raise MeasureError(f"resistor {device.path} has fewer than two nodes")
+    first, second = (net(node) for node in device.nodes[:2])
+    if first != second:
+        raise MeasureError(f"wiring resistor {device.path} joins nets {first} and {second}")
+    return first
+
+
+def sink_sources(neighbours):
+    """Source nets of the sink units (gate vb_sink, drain rfin), rails left out."""
+    sources = set()
+    for other in neighbours:
+        diffusions = _diffusions(other)
+        if _gate(other) == "vb_sink" and "rfin" in diffusions:
+            sources |= diffusions - {"rfin"}
+    return sources - RAILS
 
 
 def classify(device, neighbours):
@@ -268,27 +317,51 @@ def classify(device, neighbours):
         return "other", True
     if device.cell == "aitenna_buffer":
         return "buffers", True
+    if device.cell not in CORE_CELLS:
+        return "other", False
+    if (device.kind == "m" and len(device.nodes) != 4) or (device.kind == "r" and len(device.nodes) < 2):
+        raise MeasureError(f"{device.path} in {device.cell} has {len(device.nodes)} nodes")
 
-    if device.cell == "aitenna_cs":
-        if _gate(device) == "gcs":
+    # Place ideal resistors: wiring in the extracted core, the added gate resistors in a leaf
+    if device.primitive and device.kind == "r":
+        if device.cell == EXTRACTED_CELL:
+            wire_net(device)
+            return "wiring", True
+        ends = _ends(device)
+        if len(ends) == 1 and ends <= GATE_NETS:
+            return "r_gate", True
+        return "other", False
+
+    # Count a shorted dummy in other
+    nets = {net(node) for node in device.nodes[:4 if device.kind == "m" else 2]}
+    if len(nets) == 1:
+        return "other", True
+
+    gate = _gate(device)
+    diffusions = _diffusions(device)
+    if device.kind == "m":
+        if gate == "gcs":
             return "cs", True
-        if _ends(device) == {"ncs", "vdd"}:
-            return "r_cs", True
-        if _gate(device) == "vb_casc" or _ends(device) == {"gcs", "vb_cs"}:
+        if gate == "vg_cg":
+            return "cg", True
+        if gate == "vb_sink" and "rfin" in diffusions:
+            return "sink", True
+        if gate == "vb_buf" or (gate in ("ncg", "ncs") and "vdd" in diffusions):
+            return "buffers", True
+        if gate == "vb_casc":
             return "other", True
 
-    if device.cell == "aitenna_cg":
-        if _gate(device) == "vg_cg":
-            return "cg", True
-        if _ends(device) == {"ncg", "vdd"}:
+    ends = _ends(device)
+    if device.kind == "r":
+        if ends == {"ncg", "vdd"}:
             return "r_cg", True
-        if _gate(device) == "vb_sink":
-            return "sink", True
+        if ends == {"ncs", "vdd"}:
+            return "r_cs", True
+        if ends == {"gcs", "vb_cs"}:
+            return "other", True
 
         # Place a resistor from a sink source to a rail with the sink
-        sources = {other.nodes[2] for other in neighbours
-                   if _gate(other) == "vb_sink" and len(other.nodes) >= 3} - RAILS
-        ends = _ends(device)
+        sources = sink_sources(neighbours)
         if ends & sources and ends - sources <= RAILS:
             return "sink", True
 
@@ -296,22 +369,30 @@ def classify(device, neighbours):
 
 
 def cell_devices(cell, definitions):
-    """Every element of a cell as a device, for the rules that look at its neighbours."""
+    """Every kit transistor and resistor of a cell as a device, for the rules that look at its neighbours."""
     devices = []
     for element in definitions[cell].elements.values():
-        kind = element.name[0]
         if element.subckt and "fet" in element.subckt:
-            kind = "m"
+            devices.append(Device(element.name, cell, "m", element.nodes, True))
         elif element.subckt and "res" in element.subckt:
-            kind = "r"
-        devices.append(Device(element.name, cell, kind, element.nodes, True))
+            devices.append(Device(element.name, cell, "r", element.nodes, True))
     return devices
 
 
 # Budget
 
+@dataclass
+class Budget:
+    parts: dict
+    total: float
+    counts: dict
+    unplaced: dict
+    wiring: dict
+    wires: dict
+
+
 def budget(row, top, definitions, leaves, rs=50.0):
-    """F - 1 of each block and of the whole, and the devices no rule placed."""
+    """F - 1 of each block, of each wired net and of the whole, and the devices no rule placed."""
     for name in ("inoise_spectrum", "onoise_spectrum"):
         if name not in row:
             raise MeasureError(f"no vector {name}")
@@ -325,6 +406,8 @@ def budget(row, top, definitions, leaves, rs=50.0):
 
     parts = dict.fromkeys(BLOCKS, 0.0)
     counts = {block: set() for block in BLOCKS}
+    wiring = {}
+    wires = {}
     unplaced = {}
     neighbours = {}
     for element, density in sorted(device_totals(row).items()):
@@ -335,6 +418,10 @@ def budget(row, top, definitions, leaves, rs=50.0):
         share = density ** 2 / power_gain / reference
         parts[block] += share
         counts[block].add(device.path)
+        if block == "wiring":
+            wired = wire_net(device)
+            wiring[wired] = wiring.get(wired, 0.0) + share
+            wires.setdefault(wired, set()).add(device.path)
         if not placed:
             unplaced[device.path] = unplaced.get(device.path, 0.0) + share
 
@@ -344,55 +431,124 @@ def budget(row, top, definitions, leaves, rs=50.0):
         raise MeasureError(
             f"parts add up to F - 1 = {summed:.6g} against {total:.6g} from the input noise, "
             f"more than {TOLERANCE:.0%} apart")
-    return parts, total, {block: len(paths) for block, paths in counts.items()}, unplaced
+    return Budget(parts, total, {block: len(paths) for block, paths in counts.items()}, unplaced,
+                  wiring, {wired: len(paths) for wired, paths in wires.items()})
 
 
-def table(parts, total, counts):
+def table(result):
     lines = ["| block | devices | F - 1 | share |", "|---|---|---|---|"]
     for block in BLOCKS:
-        lines.append(f"| {LABELS[block]} | {counts[block]} | {parts[block]:.3f} | "
-                     f"{parts[block] / total:.1%} |")
-    lines.append(f"| total | {sum(counts.values())} | {total:.3f} | 100% |")
+        if block in OPTIONAL and not result.counts[block]:
+            continue
+        lines.append(f"| {LABELS[block]} | {result.counts[block]} | {result.parts[block]:.3f} | "
+                     f"{result.parts[block] / result.total:.1%} |")
+
+        # List the wiring by net, largest first
+        if block == "wiring":
+            for wired, share in sorted(result.wiring.items(), key=lambda item: (-item[1], item[0])):
+                lines.append(f"| wiring of {wired} | {result.wires[wired]} | {share:.3f} | "
+                             f"{share / result.total:.1%} |")
+    lines.append(f"| total | {sum(result.counts.values())} | {result.total:.3f} | 100% |")
     return lines
+
+
+# Comparison of two runs
+
+def logged_total(path):
+    """F - 1 that one run of this script printed into a log."""
+    path = os.fspath(path)
+    try:
+        with open(path, encoding="utf-8") as stream:
+            lines = stream.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    found = [line for line in lines if line.startswith("budget_total = ")]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines 'budget_total = ...' where one belongs")
+    try:
+        value = float(found[0].split(" = ", 1)[1])
+    except ValueError:
+        raise MeasureError(f"{path}: '{found[0]}' holds no number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasureError(f"{path}: F - 1 = {value} is not a positive number")
+    return value
+
+
+def comparison(base, changed, label):
+    """Rows of F - 1 and NF for a base run, a changed run and their difference."""
+    def figure(excess):
+        return 10 * math.log10(1 + excess)
+
+    return [
+        "| run | F - 1 | NF |", "|---|---|---|",
+        f"| without {label} | {base:.3f} | {figure(base):.3f} dB |",
+        f"| with {label} | {changed:.3f} | {figure(changed):.3f} dB |",
+        f"| {label} | {changed - base:+.3f} | {figure(changed) - figure(base):+.3f} dB |",
+    ]
 
 
 def parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.noise_budget",
         description="Excess noise factor F - 1 split by block, source noise at 290 K.")
-    parser.add_argument("file", help="ASCII raw file of the noise1 plot, with device noise")
-    parser.add_argument("--deck", required=True, help="deck that was simulated")
-    parser.add_argument("--cells", required=True, help="netlist of the leaf cells")
+    parser.add_argument("file", nargs="?", help="ASCII raw file of the noise1 plot, with device noise")
+    parser.add_argument("--deck", help="deck that was simulated")
+    parser.add_argument("--cells", help="netlist of the cells")
     parser.add_argument("--spot", type=float, default=500e6, help="frequency in Hz")
     parser.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
+    parser.add_argument("--compare", nargs=2, metavar=("BASE", "CHANGED"),
+                        help="logs of two runs of this script, to print their difference instead")
+    parser.add_argument("--label", default="change", help="name of the change in --compare")
     return parser
 
 
+def compare(args):
+    base, changed = (logged_total(path) for path in args.compare)
+    for line in comparison(base, changed, args.label):
+        print(line, flush=True)
+
+
+def split(args):
+    # Read the netlists
+    top, definitions = read_netlist(args.deck, title=True)
+    cells_top, leaves = read_netlist(args.cells)
+    if cells_top.elements:
+        raise MeasureError(f"{args.cells}: elements outside the cells")
+    if not leaves:
+        raise MeasureError(f"{args.cells}: no cells")
+    definitions.update(leaves)
+
+    # Split the noise
+    row = spot_row(read_raw(args.file), args.spot, args.file)
+    result = budget(row, top, definitions, set(leaves), args.rs)
+    progress(f"{args.file}: {sum(result.counts.values())} noisy devices at {args.spot:.6g} Hz")
+    for path, share in sorted(result.unplaced.items()):
+        progress(f"no rule places {path}, counted in other (F - 1 {share:.4g})")
+
+    # Print the table and the figures
+    for line in table(result):
+        print(line, flush=True)
+    for block in BLOCKS:
+        emit(f"budget_{block}", result.parts[block])
+    for wired, share in sorted(result.wiring.items()):
+        emit(f"budget_wiring_{wired}", share)
+    emit("budget_total", result.total)
+
+
 def main(argv=None):
-    args = parser().parse_args(argv)
+    arguments = parser()
+    args = arguments.parse_args(argv)
+    if args.compare and (args.file or args.deck or args.cells):
+        arguments.error("--compare takes no raw file, --deck or --cells")
+    if not args.compare and not (args.file and args.deck and args.cells):
+        arguments.error("a raw file, --deck and --cells are needed")
     try:
-        # Read the netlists
-        top, definitions = read_netlist(args.deck, title=True)
-        cells_top, leaves = read_netlist(args.cells)
-        if cells_top.elements:
-            raise MeasureError(f"{args.cells}: elements outside the cells")
-        if not leaves:
-            raise MeasureError(f"{args.cells}: no cells")
-        definitions.update(leaves)
-
-        # Split the noise
-        row = spot_row(read_raw(args.file), args.spot, args.file)
-        parts, total, counts, unplaced = budget(row, top, definitions, set(leaves), args.rs)
-        progress(f"{args.file}: {sum(counts.values())} noisy devices at {args.spot:.6g} Hz")
-        for path, share in sorted(unplaced.items()):
-            progress(f"no rule places {path}, counted in other (F - 1 {share:.4g})")
-
-        # Print the table and the figures
-        for line in table(parts, total, counts):
-            print(line, flush=True)
-        for block in BLOCKS:
-            emit(f"budget_{block}", parts[block])
-        emit("budget_total", total)
+        if args.compare:
+            compare(args)
+        else:
+            split(args)
     except MeasureError as error:
         return fail(error)
     return 0

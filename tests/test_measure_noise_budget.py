@@ -159,3 +159,235 @@ def test_device_below_a_leaf_subcircuit_is_named(tmp_path):
 
     assert device.path == "xdut.xbufp.xu1.xm1"
     assert noise_budget.classify(device, []) == ("other", False)
+
+
+# Flat extracted core
+
+# Split written into the extracted case: two fingers a block, pieces of nets, and wires on six nets
+EXTRACTED = {
+    "cs": 0.50, "r_cg": 0.18, "sink": 0.25, "buffers": 0.11, "r_cs": 0.07, "cg": 0.03,
+    "r_gate": 0.0, "wiring": 0.074, "other": 0.045, "total": 1.259,
+}
+WIRED = {"gcs": 0.030, "ncg": 0.020, "vss": 0.010, "rfin": 0.008, "xcs_nx": 0.004,
+         "net_14_15_655": 0.002}
+
+
+def run_extracted(raw=CASES / "extracted_raw.txt", cells=CASES / "extracted_cells.spice"):
+    return run(raw, deck=CASES / "extracted_deck.sp", cells=cells)
+
+
+def extracted_netlists(cells=CASES / "extracted_cells.spice"):
+    top, definitions = noise_budget.read_netlist(CASES / "extracted_deck.sp", title=True)
+    _, leaves = noise_budget.read_netlist(cells)
+    definitions.update(leaves)
+    return top, definitions, set(leaves)
+
+
+def test_extracted_split():
+    result = run_extracted()
+
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    for block, value in EXTRACTED.items():
+        assert found[f"budget_{block}"] == pytest.approx(value, abs=1e-6), block
+    for wired, value in WIRED.items():
+        assert found[f"budget_wiring_{wired}"] == pytest.approx(value, abs=1e-6), wired
+    assert not {name for name in found if name.startswith("budget_wiring_")} - {
+        f"budget_wiring_{wired}" for wired in WIRED}
+    assert "| CS | 2 | 0.500 | 39.7% |" in result.stdout
+    assert "| wiring | 7 | 0.074 | 5.9% |" in result.stdout
+    assert "| wiring of gcs | 2 | 0.030 | 2.4% |" in result.stdout
+    assert "| sink | 3 | 0.250 | 19.9% |" in result.stdout
+    assert "| R_G |" not in result.stdout
+
+
+def test_extracted_unplaced_device_is_named():
+    result = run_extracted()
+
+    assert "no rule places xdut.xcore.x16, counted in other" in result.stderr
+    assert result.stderr.count("no rule places") == 1
+
+
+@pytest.mark.parametrize("element, block", [
+    ("m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8_lvt", "cs"),
+    ("m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8_lvt", "cs"),
+    ("m.xdut.xcore.x2.msky130_fd_pr__nfet_01v8_lvt", "cg"),
+    ("m.xdut.xcore.x3.msky130_fd_pr__nfet_01v8_lvt", "cg"),
+    ("m.xdut.xcore.x4.msky130_fd_pr__nfet_01v8_lvt", "sink"),
+    ("m.xdut.xcore.x5.msky130_fd_pr__nfet_01v8_lvt", "sink"),
+    ("r.xdut.xcore.x6.x0.rbody", "sink"),
+    ("r.xdut.xcore.x7.x0.rhead", "r_cg"),
+    ("r.xdut.xcore.x8.x0.rbody", "r_cs"),
+    ("m.xdut.xcore.x9.msky130_fd_pr__nfet_01v8_lvt", "other"),
+    ("r.xdut.xcore.x10.x0.rbody", "other"),
+    ("m.xdut.xcore.x11.msky130_fd_pr__nfet_01v8_lvt", "other"),
+    ("m.xdut.xcore.x12.msky130_fd_pr__nfet_01v8_lvt", "buffers"),
+    ("m.xdut.xcore.x13.msky130_fd_pr__nfet_01v8_lvt", "buffers"),
+    ("m.xdut.xcore.x14.msky130_fd_pr__nfet_01v8_lvt", "buffers"),
+    ("r.xdut.xcore.x15.x0.rbody", "other"),
+    ("r.xdut.xcore.rw1", "wiring"),
+    ("r.xdut.xcore.rw4", "wiring"),
+    ("m.xdut.xbias.xmp1.msky130_fd_pr__pfet_01v8", "other"),
+])
+def test_extracted_devices_are_placed_by_their_terminals(element, block):
+    top, definitions, leaves = extracted_netlists()
+
+    device = noise_budget.locate(element, top, definitions, leaves)
+    neighbours = noise_budget.cell_devices(device.cell, definitions)
+
+    assert noise_budget.classify(device, neighbours) == (block, True)
+
+
+def test_sink_resistor_needs_a_sink_source():
+    top, definitions, leaves = extracted_netlists()
+    device = noise_budget.locate("r.xdut.xcore.x6.x0.rbody", top, definitions, leaves)
+    neighbours = [other for other in noise_budget.cell_devices("aitenna_core", definitions)
+                  if other.path not in ("x4", "x5")]
+
+    assert noise_budget.classify(device, neighbours) == ("other", False)
+
+
+def test_net_drops_the_extracted_piece():
+    assert noise_budget.net("gcs__a_314_n48t1") == "gcs"
+    assert noise_budget.net("xcs_nx__a_310_n344t0") == "xcs_nx"
+    assert noise_budget.net("vss") == "vss"
+
+
+def test_wire_across_two_nets_fails(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text((CASES / "extracted_cells.spice").read_text().replace(
+        "Rw2 vss__label1xt0 vss 0.2", "Rw2 vss__label1xt0 gcs 0.2"))
+
+    result = run_extracted(cells=cells)
+
+    assert result.returncode == 1
+    assert "wiring resistor xdut.xcore.rw2 joins nets vss and gcs" in result.stderr
+    assert "budget_" not in result.stdout
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("Rw3 ncg__a_423_n40t0 ncg__a_423_n40n1 4.0", "Rw3 ncg__a_423_n40t0",
+     "xdut.xcore.rw3 in aitenna_core has 1 nodes"),
+    ("X12 outp__label7xt0 ncg__a_423_n40t3 vdd__label9xt2 outp__label7xt1",
+     "X12 outp__label7xt0 ncg__a_423_n40t3 vdd__label9xt2",
+     "xdut.xcore.x12 in aitenna_core has 3 nodes"),
+    ("Rw6 xcs_nx__a_310_n344t0", "Rw9 xcs_nx__a_310_n344t0", "no 'rw6' in aitenna_core"),
+])
+def test_garbled_extracted_netlist_fails(tmp_path, old, new, message):
+    cells = tmp_path / "cells.spice"
+    text = (CASES / "extracted_cells.spice").read_text()
+    assert old in text
+    cells.write_text(text.replace(old, new))
+
+    result = run_extracted(cells=cells)
+
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "budget_" not in result.stdout
+
+
+def test_missing_extracted_netlist_fails():
+    result = run_extracted(cells=CASES / "absent.spice")
+
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+
+
+def test_wire_left_out_misses_the_total():
+    top, definitions, leaves = extracted_netlists()
+    row = noise_budget.spot_row(noise_budget.read_raw(CASES / "extracted_raw.txt"), 500e6)
+
+    # Drop the largest wire, so the parts fall short of the input noise
+    row = {name: value for name, value in row.items() if not name.startswith("onoise_r.xdut.xcore.rw0")}
+
+    with pytest.raises(MeasureError, match="more than 1% apart"):
+        noise_budget.budget(row, top, definitions, leaves)
+
+
+# Gate resistance in a copy of the leaf netlists
+
+def gate_copy(tmp_path):
+    """Leaf netlists with the CS and CG gates behind one ideal resistor each, as make writes them."""
+    text = (CASES / "cells.spice").read_text()
+    text = text.replace(" nx gcs vss vss ", " nx gcs__fingers vss vss ")
+    text = text.replace(" ncg vg_cg rfin vss ", " ncg vg_cg__fingers rfin vss ")
+    text = text.replace(".ends aitenna_cs", "Rgate gcs gcs__fingers 1.7\n.ends aitenna_cs")
+    text = text.replace(".ends aitenna_cg", "Rgate vg_cg vg_cg__fingers 6.3\n.ends aitenna_cg")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(text)
+    top, definitions = noise_budget.read_netlist(CASES / "deck.sp", title=True)
+    _, leaves = noise_budget.read_netlist(cells)
+    definitions.update(leaves)
+    return top, definitions, set(leaves)
+
+
+@pytest.mark.parametrize("element, block", [
+    ("r.xdut.xcs.rgate", "r_gate"),
+    ("r.xdut.xcg.rgate", "r_gate"),
+    ("m.xdut.xcs.xm2.msky130_fd_pr__nfet_01v8_lvt", "cs"),
+    ("m.xdut.xcg.xm1.msky130_fd_pr__nfet_01v8_lvt", "cg"),
+    ("m.xdut.xcs.xm4.msky130_fd_pr__nfet_01v8_lvt", "other"),
+])
+def test_gate_resistors_are_placed(tmp_path, element, block):
+    top, definitions, leaves = gate_copy(tmp_path)
+
+    device = noise_budget.locate(element, top, definitions, leaves)
+    neighbours = noise_budget.cell_devices(device.cell, definitions)
+
+    assert noise_budget.classify(device, neighbours) == (block, True)
+
+
+def test_ideal_resistor_off_the_gate_nets_is_named(tmp_path):
+    top, definitions, leaves = gate_copy(tmp_path)
+    definitions["aitenna_cs"].elements["rx"] = noise_budget.Element("rx", ["ncs", "vdd"])
+
+    device = noise_budget.locate("r.xdut.xcs.rx", top, definitions, leaves)
+
+    assert noise_budget.classify(device, []) == ("other", False)
+
+
+# Difference of two runs
+
+def test_difference_of_two_runs(tmp_path):
+    base = tmp_path / "base.log"
+    changed = tmp_path / "changed.log"
+    base.write_text("| total | 149 | 1.078 | 100% |\nbudget_cs = 0.4\nbudget_total = 1.0\n")
+    changed.write_text("budget_total = 1.1\n")
+
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.noise_budget", "--compare", str(base), str(changed),
+         "--label", "gate resistance"],
+        cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode == 0, result.stderr
+    assert "| without gate resistance | 1.000 | 3.010 dB |" in result.stdout
+    assert "| with gate resistance | 1.100 | 3.222 dB |" in result.stdout
+    assert "| gate resistance | +0.100 | +0.212 dB |" in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    ("budget_cs = 0.4\n", "0 lines 'budget_total = ...'"),
+    ("budget_total = 1.0\nbudget_total = 1.0\n", "2 lines 'budget_total = ...'"),
+    ("budget_total = one\n", "holds no number"),
+    ("budget_total = nan\n", "not a positive number"),
+])
+def test_garbled_log_fails(tmp_path, text, message):
+    base = tmp_path / "base.log"
+    changed = tmp_path / "changed.log"
+    base.write_text("budget_total = 1.0\n")
+    changed.write_text(text)
+
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.noise_budget", "--compare", str(base), str(changed)],
+        cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "|" not in result.stdout
+
+
+def test_missing_log_fails(tmp_path):
+    base = tmp_path / "base.log"
+    base.write_text("budget_total = 1.0\n")
+
+    assert noise_budget.main(["--compare", str(base), str(tmp_path / "absent.log")]) == 1

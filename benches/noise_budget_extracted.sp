@@ -1,0 +1,26 @@
+Aitenna noise budget at 500 MHz on the whole circuit
+
+.include spice/aitenna.spice
+.include benches/source.spice
+.include benches/mixer.spice
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vsource emf 0 dc 0 ac 1
+xsource emf pin rfin 0 aitenna_source
+xdut rfin outp outn en vdd 0 aitenna
+xloadp outp vdd 0 aitenna_mixer_input
+xloadn outn vdd 0 aitenna_mixer_input
+
+.control
+set num_threads=1
+set filetype=ascii
+
+* device noise at the spot frequency, source resistor silent
+noise v(outp, outn) vsource lin 1 500e6 500e6 1
+setplot noise1
+
+* write the whole plot as a raw file, because wrdata repeats the scale when given all vectors
+write budget.raw
+.endc
+.end
