@@ -25,9 +25,9 @@ set numdgt=12
 * units of each group
 set cg_units = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 )
 set sink_cg_units = ( xm9 xm10 xm11 xm12 xm13 xm14 )
-set cs_units = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13 xm14 xm15
-+ xm16 xm17 xm18 xm19 xm20 xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm30 )
-set casc_units = ( xm31 xm32 xm33 xm34 xm35 xm36 xm37 xm38 xm39 xm40 )
+set cs_units = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18
++ xm19 xm20 xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xm34 xm35 xm36 )
+set casc_units = ( xm37 xm38 xm39 xm40 xm41 xm42 xm43 xm44 xm45 xm46 xm47 xm48 )
 set buffers = ( xbufp xbufn )
 set buffer_follower = xm1
 set buffer_sink_units = ( xm2 xm3 xm4 xm5 )

@@ -127,7 +127,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} -540 -130 0 0 {name=RS L=14 model=res_high
 C {lab_pin.sym} -540 -160 0 0 {name=l53 lab=ns}
 C {lab_pin.sym} -540 -100 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} -560 -130 0 0 {name=l55 lab=vss}
-T {pg carries the gates of 124 mirror fingers, about 18 pF, so the core pole sits near 5 MHz, far below the zero of the MN2 source capacitance} -700 -70 0 0 0.25 0.25 {}
+T {pg carries the gates of 104 mirror fingers, about 15 pF, so the core pole sits near 5 MHz, far below the zero of the MN2 source capacitance} -700 -70 0 0 0.25 0.25 {}
 T {Start-up: MSP is a weak pull-up, MSN releases it once ng rises, MSI pulls pg down while su is high} -700 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -680 80 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -217,8 +217,8 @@ C {lab_pin.sym} 620 -680 0 0 {name=l107 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -680 0 0 {name=CFK model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 740 -710 0 0 {name=l108 lab=vb_sink}
 C {lab_pin.sym} 740 -650 0 0 {name=l109 lab=vss}
-T {vb_buf: 1 mA (2 x 20 fingers) into one buffer-sink unit, 1:4 to each buffer} 900 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -800 0 0 {name=MPB1 L=1 W=400 nf=20 mult=1
+T {vb_buf: 0.5 mA (2 x 10 fingers) into half a buffer-sink unit (40/0.25 um), 1:8 to each buffer} 900 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -800 0 0 {name=MPB1 L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 940 -770 0 0 {name=l110 lab=nbf}
 C {lab_pin.sym} 900 -800 0 0 {name=l111 lab=pg}
 C {lab_pin.sym} 940 -830 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 940 -800 0 0 {name=l113 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MPB2 L=1 W=400 nf=20 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MPB2 L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1060 -770 0 0 {name=l114 lab=nbf}
 C {lab_pin.sym} 1020 -800 0 0 {name=l115 lab=pg}
 C {lab_pin.sym} 1060 -830 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 1060 -800 0 0 {name=l117 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -680 0 0 {name=MRB L=0.25 W=80 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -680 0 0 {name=MRB L=0.25 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
