@@ -2,10 +2,10 @@
 
 # unit counts
 set cg_units 8
-set cs_units 30
-set casc_units 10
+set cs_units 36
+set casc_units 12
 set rcg_units 5
-set rcs_units 21
+set rcs_units 25
 set sink_units 6
 set buffer_sink_units 4
 set cc_plates 6
@@ -30,7 +30,7 @@ set bsink_l 0.25
 set bsink_nf 16
 set bsink_pitch 9.6
 set cc_side 30.0
-set cc_columns 2
+set cc_columns 3
 set rb_l 28.0
 set pad_side 6.0
 
@@ -40,6 +40,12 @@ set bus_gap 0.4
 set gate_bus 0.8
 set wide_bus 2.0
 set supply_bus 4.0
+set gcs_bus 2.0
+set rfin_bus 3.0
+set via_len 1.22
+set land_len 0.68
+set tap_pitch 3.0
+set body_tap_pitch 1.0
 
 file mkdir build/layout
 cd build/layout
@@ -78,18 +84,58 @@ proc stack {x y {top m4}} {
     via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
 }
 
-# draw a p-tap ring with m1 over it, centred on the edges given
-proc tap_ring {x0 y0 x1 y1} {
-    box values ${x0}um ${y0}um ${x1}um ${y1}um
-    sky130::subconn_guard_draw
-    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1] {
-        rect mcon [expr {$a0 + 0.3}] [expr {$b0 - 0.085}] [expr {$a1 - 0.3}] [expr {$b0 + 0.085}]
-        rect m1 [expr {$a0 - 0.115}] [expr {$b0 - 0.115}] [expr {$a1 + 0.115}] [expr {$b0 + 0.115}]
+# Draw a tap ring with m1 over it, centred on the edges given. The tap is contacted by single
+# cuts, each with its own li pad, every tap_pitch, because a continuous contact row and li strip
+# extract as a dense resistor mesh.
+proc tap_ring {x0 y0 x1 y1 {kind p} {pitch {}}} {
+    global tap_pitch
+    if {$pitch eq ""} {set pitch $tap_pitch}
+    set diff [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set cont [expr {$kind eq "p" ? "psc" : "nsc"}]
+    foreach {a0 b0 a1 b1} [list $x0 $y0 $x1 $y0  $x0 $y1 $x1 $y1  $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
+        rect $diff [expr {$a0 - 0.085}] [expr {$b0 - 0.085}] [expr {$a1 + 0.085}] [expr {$b1 + 0.085}]
+        rect m1 [expr {$a0 - 0.115}] [expr {$b0 - 0.115}] [expr {$a1 + 0.115}] [expr {$b1 + 0.115}]
+        set length [expr {($a1 - $a0) + ($b1 - $b0)}]
+        set count [expr {max(1, int(($length - 0.77) / $pitch))}]
+        set step [expr {($length - 0.77) / $count}]
+        for {set k 0} {$k <= $count} {incr k} {
+            set f [expr {0.3 + $k * $step}]
+            if {$b0 == $b1} {
+                set box [list [expr {$a0 + $f}] [expr {$b0 - 0.085}] [expr {$a0 + $f + 0.17}] [expr {$b0 + 0.085}]]
+            } else {
+                set box [list [expr {$a0 - 0.085}] [expr {$b0 + $f}] [expr {$a0 + 0.085}] [expr {$b0 + $f + 0.17}]]
+            }
+            rect $cont {*}$box
+            rect mcon {*}$box
+            lassign $box c0 d0 c1 d1
+            if {$b0 == $b1} {
+                rect li [expr {$c0 - 0.085}] $d0 [expr {$c1 + 0.085}] $d1
+            } else {
+                rect li $c0 [expr {$d0 - 0.085}] $c1 [expr {$d1 + 0.085}]
+            }
+        }
     }
-    foreach {a0 b0 a1 b1} [list $x0 $y0 $x0 $y1  $x1 $y0 $x1 $y1] {
-        rect mcon [expr {$a0 - 0.085}] [expr {$b0 + 0.3}] [expr {$a0 + 0.085}] [expr {$b1 - 0.3}]
-        rect m1 [expr {$a0 - 0.115}] [expr {$b0 - 0.115}] [expr {$a0 + 0.115}] [expr {$b1 + 0.115}]
-    }
+}
+
+# deep n-well with its n-well ring and n-tap ring around the box given
+proc deep_nwell {x0 y0 x1 y1} {
+    rect dnwell $x0 $y0 $x1 $y1
+    set a0 [expr {$x0 - 0.4}]
+    set b0 [expr {$y0 - 0.4}]
+    set a1 [expr {$x1 + 0.4}]
+    set b1 [expr {$y1 + 0.4}]
+    rect nwell $a0 $b0 [expr {$a0 + 1.43}] $b1
+    rect nwell [expr {$a1 - 1.43}] $b0 $a1 $b1
+    rect nwell $a0 $b0 $a1 [expr {$b0 + 1.43}]
+    rect nwell $a0 [expr {$b1 - 1.43}] $a1 $b1
+    tap_ring [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] n
+}
+
+# tie an m3 bus to the vss plane on m5 with a via3 and via4 stack
+proc plane_tie {x y0 y1 {half 1.7}} {
+    rect via3 [expr {$x - $half + 0.1}] [expr {$y0 + 0.2}] [expr {$x + $half - 0.1}] [expr {$y1 - 0.2}]
+    rect m4 [expr {$x - $half}] [expr {$y0 + 0.1}] [expr {$x + $half}] [expr {$y1 - 0.1}]
+    rect via4 [expr {$x - $half}] [expr {$y0 + 0.1}] [expr {$x + $half}] [expr {$y1 - 0.1}]
 }
 
 # place a cell with its origin at (x, y)
@@ -170,11 +216,24 @@ proc centroids {order} {
     return $result
 }
 
+# pick count positions spread evenly over a list
+proc spread {positions count} {
+    set n [llength $positions]
+    if {$count >= $n} {return $positions}
+    set picked {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend picked [lindex $positions [expr {int(($i + 0.5) * $n / $count)}]]
+    }
+    return $picked
+}
+
 # Draw one transistor with its gate bars, strip vias and m2 risers.
 # Risers of the up strips run to ytop, those of the down strips to ybot, and
-# gate stubs leave each bar at the strips that run the other way, to gtop and gbot.
-proc mos_cell {name w l nf topc botc up ytop ybot {dummy 0} {gtop {}} {gbot {}}} {
-    global geo
+# gate stubs leave each bar at some of the strips that run the other way, to gtop and gbot.
+# The m1 bar spreads the gate current, so a few stubs a bar do, and fewer loops extract.
+# With edge set, the bottom stub leaves at the end strip, beside one drain riser only.
+proc mos_cell {name w l nf topc botc up ytop ybot {dummy 0} {gtop {}} {gbot {}} {stubs {1 1}} {edge 0}} {
+    global geo via_len
     if {$gtop eq ""} {set gtop $ytop}
     if {$gbot eq ""} {set gbot $ybot}
     load $name
@@ -200,6 +259,9 @@ proc mos_cell {name w l nf topc botc up ytop ybot {dummy 0} {gtop {}} {gbot {}}}
         rect m1 [expr {$x - 0.13}] [expr {$yo - $hw}] [expr {$x + 0.13}] [expr {$yo + $hw}]
         if {($k % 2 == 0) == ($up eq "outer")} {lappend ups $x} else {lappend downs $x}
     }
+    set gate_top [spread $downs [lindex $stubs 0]]
+    set gate_bot [spread $ups [lindex $stubs 1]]
+    if {$edge} {set gate_bot [lrange $ups 0 [lindex $stubs 1]-1]}
 
     # poly, li and m1 bars join the gate heads at each contacted end
     foreach side {1 -1} on [list $topc $botc] {
@@ -217,24 +279,28 @@ proc mos_cell {name w l nf topc botc up ytop ybot {dummy 0} {gtop {}} {gbot {}}}
         rect m1 [expr {$x0 - 0.13}] [expr {$yo - 0.07}] [expr {-$x0 + 0.13}] [expr {$yo + 0.07}]
         rect m1 [expr {$x0 - 0.13}] [expr {$yo + $hw}] [expr {$x0 + 0.13}] [expr {$yo + $yh + 0.145}]
     } else {
+        # A short via1 at the riser end of each strip keeps the strip a tree in the extracted
+        # netlist. A via along the whole strip extracts as a mesh and lowers it by a few percent only.
+        set v0 [expr {$yo + $hw - 0.1 - $via_len}]
+        set v1 [expr {$yo - $hw + 0.1 + $via_len}]
         foreach x $ups {
-            rect via1 [expr {$x - 0.13}] [expr {$yo + 0.1}] [expr {$x + 0.13}] [expr {$yo + $hw - 0.1}]
-            rect m2 [expr {$x - 0.14}] [expr {$yo + 0.05}] [expr {$x + 0.14}] $ytop
+            rect via1 [expr {$x - 0.13}] $v0 [expr {$x + 0.13}] [expr {$yo + $hw - 0.1}]
+            rect m2 [expr {$x - 0.14}] [expr {$v0 - 0.05}] [expr {$x + 0.14}] $ytop
         }
         foreach x $downs {
-            rect via1 [expr {$x - 0.13}] [expr {$yo - $hw + 0.1}] [expr {$x + 0.13}] [expr {$yo - 0.1}]
-            rect m2 [expr {$x - 0.14}] $ybot [expr {$x + 0.14}] [expr {$yo - 0.05}]
+            rect via1 [expr {$x - 0.13}] [expr {$yo - $hw + 0.1}] [expr {$x + 0.13}] $v1
+            rect m2 [expr {$x - 0.14}] $ybot [expr {$x + 0.14}] [expr {$v1 + 0.05}]
         }
         if {$topc} {
             set yc [expr {$yo + $yh}]
-            foreach x $downs {
+            foreach x $gate_top {
                 rect via1 [expr {$x - 0.13}] [expr {$yc - 0.115}] [expr {$x + 0.13}] [expr {$yc + 0.145}]
                 rect m2 [expr {$x - 0.14}] [expr {$yc - 0.145}] [expr {$x + 0.14}] $gtop
             }
         }
         if {$botc} {
             set yc [expr {$yo - $yh}]
-            foreach x $ups {
+            foreach x $gate_bot {
                 rect via1 [expr {$x - 0.13}] [expr {$yc - 0.145}] [expr {$x + 0.13}] [expr {$yc + 0.115}]
                 rect m2 [expr {$x - 0.14}] $gbot [expr {$x + 0.14}] [expr {$yc + 0.145}]
             }
@@ -242,24 +308,38 @@ proc mos_cell {name w l nf topc botc up ytop ybot {dummy 0} {gtop {}} {gbot {}}}
     }
     set geo($name,up) $ups
     set geo($name,down) $downs
-    set geo($name,gtop) [expr {$topc ? $downs : {}}]
-    set geo($name,gbot) [expr {$botc ? $ups : {}}]
+    set geo($name,gtop) [expr {$topc ? $gate_top : {}}]
+    set geo($name,gbot) [expr {$botc ? $gate_bot : {}}]
     set geo($name,half) [expr {-$x0 + 0.145}]
     set geo($name,top) [expr {$yo + ($topc ? $yh + 0.145 : $hw)}]
     set geo($name,bottom) [expr {$yo - ($botc ? $yh + 0.145 : $hw)}]
 }
 
-# via2 at every riser of a placed cell that lands on a bus
-proc land {cell x kind y0 y1} {
-    global geo
-    foreach dx $geo($cell,$kind) {via2 [expr {$x + $dx}] $y0 $y1}
+# via2 at every riser of a placed cell that lands on a bus, two cuts at the edge the riser enters
+proc land {cell x kind y0 y1 {top m3}} {
+    global geo land_len
+    if {$kind in {up gtop}} {
+        set y1 [expr {min($y1, $y0 + $land_len)}]
+    } else {
+        set y0 [expr {max($y0, $y1 - $land_len)}]
+    }
+    foreach dx $geo($cell,$kind) {
+        via2 [expr {$x + $dx}] $y0 $y1
+        if {$top eq "m4"} {
+            via3 [expr {$x + $dx - 0.16}] [expr {($y0 + $y1) / 2.0 - 0.36}] [expr {$x + $dx + 0.16}] [expr {($y0 + $y1) / 2.0 + 0.36}]
+        }
+    }
 }
 
-# stack buses outward from a row centre, given as name and height pairs
+# stack buses outward from a row centre, given as name and height pairs, where gap adds space
 proc bus_stack {centre dir first names} {
     global bus bus_gap
     set edge [expr {$centre + $dir * $first}]
     foreach {name h} $names {
+        if {$name eq "gap"} {
+            set edge [expr {$edge + $dir * $h}]
+            continue
+        }
         set far [expr {$edge + $dir * $h}]
         set bus($name) [lsort -real [list $edge $far]]
         set edge [expr {$far + $dir * $bus_gap}]
@@ -295,9 +375,10 @@ puts "load row centroids: [centroids $load_order]"
 
 # bus stacks around the main row at y = 0
 set ring_gap 3.0
-# Source and drain buses sit nearest the row, so the risers that carry current stay short.
-bus_stack 0 1 3.6 [list vss_main $supply_bus vg_cg_top $gate_bus gcs_top $gate_bus rfin 2.4]
-bus_stack 0 -1 3.6 [list ncg_main $wide_bus vg_cg_bot $gate_bus gcs_bot $gate_bus nx $wide_bus]
+# The gcs buses sit nearest the row, over the tap ring, so the CS gate stubs stay short and
+# run beside no source or drain riser. The vss and rfin risers cross them instead.
+bus_stack 0 1 2.6 [list gcs_top $gcs_bus gap 0.6 vg_cg_top $gate_bus vss_main 3.0 gap 0.8 rfin $rfin_bus]
+bus_stack 0 -1 2.6 [list gcs_bot $gcs_bus gap 0.6 vg_cg_bot $gate_bus gap 0.8 ncg_main $wide_bus gap 0.8 nx $wide_bus]
 set casc_y [expr {[lindex $bus(nx) 0] - 4.8}]
 bus_stack $casc_y 1 3.6 [list vb_casc_top $gate_bus]
 bus_stack $casc_y -1 3.6 [list vb_casc_bot $gate_bus ncs $wide_bus ncg_load $wide_bus]
@@ -306,25 +387,32 @@ set load_y [expr {[lindex $bus(ncg_load) 0] - $bus_gap - $res_half}]
 set bus(vdd) [list [expr {$load_y - $res_half - $bus_gap - $supply_bus}] [expr {$load_y - $res_half - $bus_gap}]]
 
 # sink section above the rfin bus
-bus_stack [lindex $bus(rfin) 1] 1 $bus_gap [list vb_sink $gate_bus]
+bus_stack [lindex $bus(rfin) 1] 1 1.6 [list vb_sink $gate_bus]
 set sink_y [expr {[lindex $bus(vb_sink) 1] + 4.0}]
 set sink_res_half [expr {($sink_res_l - 0.16) / 2.0 + 2.99}]
 set sink_res_dy [expr {4.2 + $sink_res_half}]
 set bus(vss_top) [list [expr {$sink_y + $sink_res_dy + $sink_res_half + $bus_gap}] \
     [expr {$sink_y + $sink_res_dy + $sink_res_half + $bus_gap + $wide_bus}]]
 
-# buffer section below the vdd bus
+# Buffer section below the vdd bus, with gate buses above and below each follower and sink.
+# The follower gate buses lie over the follower's own rings, so its gate stubs stay short.
 set follower_half_h 6.2
-set bus(in) [list [expr {[lindex $bus(vdd) 0] - $bus_gap - $gate_bus}] [expr {[lindex $bus(vdd) 0] - $bus_gap}]]
-set follower_y [expr {[lindex $bus(in) 0] - $bus_gap - $follower_half_h}]
-bus_stack [expr {$follower_y - $follower_half_h}] -1 $bus_gap [list out $wide_bus vb_buf $gate_bus]
-set bsink_y [expr {[lindex $bus(vb_buf) 0] - 4.0}]
-set bus(vss_bottom) [list [expr {$bsink_y - 3.7 - 2.5}] [expr {$bsink_y - 3.7}]]
+set follower_y [expr {[lindex $bus(vdd) 0] - $bus_gap - $follower_half_h}]
+set bus(in_top) [list [expr {$follower_y + 3.1}] [expr {$follower_y + 3.1 + $gate_bus}]]
+set bus(in_bot) [list [expr {$follower_y - 3.1 - $gate_bus}] [expr {$follower_y - 3.1}]]
+bus_stack [expr {$follower_y - $follower_half_h}] -1 $bus_gap [list out 3.0 vb_buf_top 1.6]
+set bsink_y [expr {[lindex $bus(vb_buf_top) 0] - 4.0}]
+bus_stack $bsink_y -1 4.0 [list vb_buf_bot 1.6 vss_bottom 3.0]
 
 # cells
 puts "drawing unit cells"
-mos_cell unit_main $unit_w $unit_l $unit_nf 1 1 outer [expr {[lindex [lower rfin] 1] + 0.1}] [expr {[lindex [upper nx] 0] - 0.1}] \
-    0 [lindex $bus(gcs_top) 1] [lindex $bus(gcs_bot) 0]
+# Gate stubs end on the gcs buses and source risers on vss. The CG units extend theirs to
+# vg_cg and rfin in the top cell, so no CS riser runs under rfin.
+set stub_top [expr {[lindex $bus(gcs_top) 0] + 0.83}]
+set stub_bot [expr {[lindex $bus(gcs_bot) 1] - 0.83}]
+set riser_top [expr {[lindex $bus(vss_main) 0] + 0.83}]
+mos_cell unit_main $unit_w $unit_l $unit_nf 1 1 outer $riser_top [expr {[lindex [upper nx] 0] - 0.1}] \
+    0 $stub_top $stub_bot {1 1} 1
 mos_cell unit_casc $unit_w $unit_l $unit_nf 1 1 outer [expr {[lindex [lower nx] 1] + 0.1 - $casc_y}] [expr {[lindex [upper ncs] 0] - 0.1 - $casc_y}] \
     0 [expr {[lindex $bus(vb_casc_top) 1] - $casc_y}] [expr {[lindex $bus(vb_casc_bot) 0] - $casc_y}]
 mos_cell unit_dummy $unit_w $unit_l $unit_nf 1 1 outer 0 0 1
@@ -333,12 +421,12 @@ mos_cell unit_dummy $unit_w $unit_l $unit_nf 1 1 outer 0 0 1
 load sink_res
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_2p85_draw [dict merge [sky130::sky130_fd_pr__res_high_po_2p85_defaults] \
-    [list w 2.85 l $sink_res_l nx 1 m 1 guard 1]]
+    [list w 2.85 l $sink_res_l nx 1 m 1 guard 0]]
 set sink_strap [expr {($sink_res_l - 0.16) / 2.0}]
 set sink_pad0 [expr {$sink_res_dy - $sink_strap - 1.9}]
 set sink_pad1 [expr {$sink_res_dy - $sink_strap - 0.3}]
 mos_cell sink_mos $sink_w $sink_l $sink_nf 0 1 outer [expr {$sink_pad1 + 0.1}] [expr {[lindex [upper rfin] 0] - 0.1 - $sink_y}] \
-    0 {} [expr {[lindex $bus(vb_sink) 0] - $sink_y}]
+    0 {} [expr {[lindex $bus(vb_sink) 0] - $sink_y}] {0 1} 1
 load sink_mos
 set sx [expr {$geo(sink_mos,half) - 0.005}]
 rect m2 -$sx [expr {$sink_pad0 - 0.1}] $sx [expr {$sink_pad1 + 0.1}]
@@ -357,15 +445,16 @@ set load_count [llength $load_order]
 load load_row
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_2p85_draw [dict merge [sky130::sky130_fd_pr__res_high_po_2p85_defaults] \
-    [list w 2.85 l $load_l nx $load_count m 1 guard 1]]
+    [list w 2.85 l $load_l nx $load_count m 1 guard 0]]
 
 # follower and buffer sink
 set follower_top [expr {[lindex [lower vdd] 1] + 0.1 - $follower_y}]
 set follower_bot [expr {[lindex [upper out] 0] - 0.1 - $follower_y}]
-mos_cell follower $follower_w $follower_l $follower_nf 1 0 inner $follower_top $follower_bot \
-    0 [expr {[lindex $bus(in) 1] - $follower_y}]
-mos_cell bsink $bsink_w $bsink_l $bsink_nf 1 0 inner [expr {[lindex [lower out] 1] + 0.1 - $bsink_y}] \
-    [expr {[lindex $bus(vss_bottom) 0] - $bsink_y}] 0 [expr {[lindex $bus(vb_buf) 1] - $bsink_y}]
+mos_cell follower $follower_w $follower_l $follower_nf 1 1 inner $follower_top $follower_bot \
+    0 [expr {[lindex $bus(in_top) 1] - $follower_y}] [expr {[lindex $bus(in_bot) 0] - $follower_y}] {3 3}
+mos_cell bsink $bsink_w $bsink_l $bsink_nf 1 1 inner [expr {[lindex [lower out] 1] + 0.1 - $bsink_y}] \
+    [expr {[lindex [lower vss_bottom] 0] - $bsink_y}] 0 [expr {[lindex $bus(vb_buf_top) 0] + 0.83 - $bsink_y}] \
+    [expr {[lindex $bus(vb_buf_bot) 1] - 0.83 - $bsink_y}] {1 1}
 
 # coupling capacitor plate with its bottom-plate contact strip removed
 load cc_plate
@@ -387,7 +476,7 @@ sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_m
 load rb
 box values 0 0 0 0
 sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
-    [list w 0.35 l $rb_l nx 1 m 1 guard 1]]
+    [list w 0.35 l $rb_l nx 1 m 1 guard 0]]
 
 # top cell
 load aitenna_core
@@ -406,6 +495,18 @@ foreach unit $main_order {
     switch $unit {
         A {
             place unit_main $x 0
+
+            # extend the gate stubs to vg_cg and the source risers to rfin
+            foreach dx $geo(unit_main,gtop) {
+                rect m2 [expr {$x + $dx - 0.14}] [expr {$stub_top - 0.1}] [expr {$x + $dx + 0.14}] [lindex $bus(vg_cg_top) 1]
+            }
+            foreach dx $geo(unit_main,gbot) {
+                rect m2 [expr {$x + $dx - 0.14}] [lindex $bus(vg_cg_bot) 0] [expr {$x + $dx + 0.14}] [expr {$stub_bot + 0.1}]
+            }
+            foreach dx $geo(unit_main,up) {
+                rect m2 [expr {$x + $dx - 0.14}] [expr {$riser_top - 0.1}] [expr {$x + $dx + 0.14}] [expr {[lindex [lower rfin] 1] + 0.1}]
+            }
+
             land unit_main $x up {*}[lower rfin]
             land unit_main $x gtop {*}[inner vg_cg_top]
             land unit_main $x down {*}[inner ncg_main]
@@ -414,9 +515,9 @@ foreach unit $main_order {
         B {
             place unit_main $x 0
             land unit_main $x up {*}[inner vss_main]
-            land unit_main $x gtop {*}[inner gcs_top]
+            land unit_main $x gtop {*}[inner gcs_top] m4
             land unit_main $x down {*}[upper nx]
-            land unit_main $x gbot {*}[inner gcs_bot]
+            land unit_main $x gbot {*}[inner gcs_bot] m4
         }
         D {
             place unit_dummy $x 0
@@ -492,22 +593,23 @@ tap_ring [expr {$sink_x0 - 0.7}] [expr {$sink_y + $geo(sink_mos,bottom) - 0.6}] 
 
 # buffers: followers in their own deep n-wells over the sinks
 set bsink_group [expr {$buffer_sink_units * $bsink_pitch}]
+set bh [expr {$geo(bsink,half) + 0.7}]
 foreach side {p n} k {0 1} {
     set gx0 [expr {$ring_x0 + $geo(bsink,half) + 0.7 + $k * ($bsink_group + 4.0)}]
     set fx [expr {$gx0 + $bsink_group / 2.0 - $bsink_pitch / 2.0}]
     set buffer_x($side) [list $gx0 [expr {$gx0 + $bsink_group - $bsink_pitch}] $fx]
     place follower $fx $follower_y
     land follower $fx up {*}[lower vdd]
-    land follower $fx gtop {*}[inner in]
+    land follower $fx gtop {*}[inner in_top]
     land follower $fx down {*}[upper out]
+    land follower $fx gbot {*}[inner in_bot]
 
     # body ring on the output, deep n-well ring on vdd
     set fh [expr {$geo(follower,half) + 0.8}]
     set ring_top [expr {$follower_y + $geo(follower,top) + 0.6}]
     set ring_bot [expr {$follower_y + $geo(follower,bottom) - 0.7}]
-    tap_ring [expr {$fx - $fh}] $ring_bot [expr {$fx + $fh}] $ring_top
-    box values [expr {$fx - $fh - 1.6}]um [expr {$ring_bot - 1.6}]um [expr {$fx + $fh + 1.6}]um [expr {$ring_top + 1.6}]um
-    sky130::deep_nwell_draw
+    tap_ring [expr {$fx - $fh}] $ring_bot [expr {$fx + $fh}] $ring_top p $body_tap_pitch
+    deep_nwell [expr {$fx - $fh - 1.6}] [expr {$ring_bot - 1.6}] [expr {$fx + $fh + 1.6}] [expr {$ring_top + 1.6}]
     foreach sx [list [expr {$fx - $fh}] [expr {$fx + $fh}]] {
         rect via1 [expr {$sx - 0.13}] [expr {$ring_bot - 0.1}] [expr {$sx + 0.13}] [expr {$ring_bot + 0.4}]
         rect m1 [expr {$sx - 0.13}] [expr {$ring_bot - 0.2}] [expr {$sx + 0.13}] [expr {$ring_bot + 0.5}]
@@ -516,42 +618,43 @@ foreach side {p n} k {0 1} {
     }
     set nwell_x [expr {$fx - $fh - 1.6 - 0.03}]
     set nwell_top [expr {$ring_top + 1.6 + 0.03}]
-    rect mcon [expr {$nwell_x - 0.085}] [expr {$nwell_top - 3.0}] [expr {$nwell_x + 0.085}] [expr {$nwell_top - 0.5}]
-    rect m1 [expr {$nwell_x - 0.13}] [expr {$nwell_top - 3.1}] [expr {$nwell_x + 0.13}] [expr {$nwell_top - 0.4}]
-    rect via1 [expr {$nwell_x - 0.13}] [expr {$nwell_top - 3.0}] [expr {$nwell_x + 0.13}] [expr {$nwell_top - 0.5}]
-    rect m2 [expr {$nwell_x - 0.14}] [expr {$nwell_top - 3.1}] [expr {$nwell_x + 0.14}] [expr {[lindex [lower vdd] 1] + 0.1}]
+    rect m1 [expr {$nwell_x - 0.13}] [expr {$nwell_top - 1.2}] [expr {$nwell_x + 0.13}] [expr {$nwell_top - 0.4}]
+    rect via1 [expr {$nwell_x - 0.13}] [expr {$nwell_top - 1.1}] [expr {$nwell_x + 0.13}] [expr {$nwell_top - 0.5}]
+    rect m2 [expr {$nwell_x - 0.14}] [expr {$nwell_top - 1.2}] [expr {$nwell_x + 0.14}] [expr {[lindex [lower vdd] 1] + 0.1}]
     via2 $nwell_x {*}[lower vdd]
 
     for {set i 0} {$i < $buffer_sink_units} {incr i} {
         set x [expr {$gx0 + $i * $bsink_pitch}]
         place bsink $x $bsink_y
         land bsink $x up {*}[lower out]
-        land bsink $x gtop {*}[inner vb_buf]
+        land bsink $x gtop {*}[inner vb_buf_top]
         land bsink $x down {*}[inner vss_bottom]
+        land bsink $x gbot {*}[inner vb_buf_bot]
     }
-    set bh [expr {$geo(bsink,half) + 0.7}]
     tap_ring [expr {$gx0 - $bh}] [expr {$bsink_y + $geo(bsink,bottom) - 0.7}] \
         [expr {$gx0 + $bsink_group - $bsink_pitch + $bh}] [expr {$bsink_y + $geo(bsink,top) + 0.6}]
 }
+lassign $buffer_x(p) gx0 gx1 fx_p
+lassign $buffer_x(n) hx0 hx1 fx_n
 
-# coupling capacitor right of the main row, bottom plates joined into one gcs sheet
+# coupling capacitor right of the main row, in two rows around the gcs buses
 set cc_x0 [expr {$bus_x1 + 1.5}]
 set cc_pitch_x [expr {2 * $cc_x + 1.2}]
-set cc_pitch_y [expr {2 * $cc_y + 2.0}]
-set cc_rows [expr {($cc_plates + $cc_columns - 1) / $cc_columns}]
-set cc_top [expr {[lindex $bus(rfin) 1] + 20.0}]
+set cc_gap 2.0
 set plates {}
 for {set i 0} {$i < $cc_plates} {incr i} {
     set x [expr {$cc_x0 + $cc_x + ($i % $cc_columns) * $cc_pitch_x}]
-    set y [expr {$cc_top - $cc_y - ($i / $cc_columns) * $cc_pitch_y}]
+    set y [expr {($i / $cc_columns ? -1 : 1) * ($cc_gap / 2.0 + $cc_y)}]
     place cc_plate $x $y
     lappend plates [list $x $y]
 }
 set cc_x1 [expr {$cc_x0 + ($cc_columns - 1) * $cc_pitch_x + 2 * $cc_x}]
-set cc_bottom [expr {$cc_top - ($cc_rows - 1) * $cc_pitch_y - 2 * $cc_y}]
-rect m3 $cc_x0 $cc_bottom $cc_x1 $cc_top
+set cc_top [expr {$cc_gap / 2.0 + 2 * $cc_y}]
 
-# top plates joined on m4, fed from the rfin bus
+# bottom plates joined into one gcs sheet that the gcs buses run into
+rect m3 $cc_x0 -$cc_top $cc_x1 $cc_top
+
+# top plates joined on m4 across both gaps, fed from the rfin bus
 set top_x0 [expr {-$cc_side / 2.0 - 0.535}]
 set top_x1 [expr {$cc_side / 2.0 - 0.925}]
 set top_y [expr {$cc_side / 2.0 - 0.195}]
@@ -560,34 +663,28 @@ foreach plate $plates {
     if {$x + $cc_pitch_x < $cc_x1} {
         rect m4 [expr {$x + $top_x1 - 1.0}] [expr {$y - 5.0}] [expr {$x + $cc_pitch_x + $top_x0 + 1.0}] [expr {$y + 5.0}]
     }
-    if {$y - $cc_pitch_y > $cc_bottom} {
-        rect m4 [expr {$x - 5.0}] [expr {$y - $cc_pitch_y + $top_y - 1.0}] [expr {$x + 5.0}] [expr {$y - $top_y + 1.0}]
+    if {$y > 0} {
+        rect m4 [expr {$x - 5.0}] [expr {-$y + $top_y - 1.0}] [expr {$x + 5.0}] [expr {$y - $top_y + 1.0}]
     }
 }
 lassign [lindex $plates 0] x y
-lassign [inner rfin] r0 r1
-via3 [expr {$bus_x1 - 3.0}] $r0 [expr {$bus_x1 - 0.5}] $r1
-rect m4 [expr {$bus_x1 - 3.1}] [expr {$r0 - 0.1}] [expr {$x + $top_x0 + 1.0}] [expr {$r1 + 0.1}]
+lassign $bus(rfin) r0 r1
+rect m4 [expr {$bus_x1 - 3.0}] $r0 [expr {$x + $top_x0 + 1.0}] $r1
 
-# R_B from vb_cs to the gcs sheet, above the main row
-set rb_y [expr {$cc_top - 8.0}]
+# R_B from the gcs sheet up to vb_cs, right of the coupling capacitor
 set rb_pad [expr {($rb_l - 0.16) / 2.0 + 1.1}]
-set rb_x [expr {$cc_x0 - $rb_pad - 3.0}]
-place rb $rb_x $rb_y 90
+set rb_x [expr {$cc_x1 + 2.0}]
+set rb_y [expr {$rb_pad + 0.5}]
+place rb $rb_x $rb_y
 foreach end {-1 1} {
-    set x [expr {$rb_x + $end * $rb_pad}]
-    rect m1 [expr {$x - 0.8}] [expr {$rb_y - 0.3}] [expr {$x + 0.8}] [expr {$rb_y + 0.3}]
-    rect m2 [expr {$x - 0.8}] [expr {$rb_y - 0.3}] [expr {$x + 0.8}] [expr {$rb_y + 0.3}]
-    rect via1 [expr {$x - 0.6}] [expr {$rb_y - 0.13}] [expr {$x + 0.6}] [expr {$rb_y + 0.13}]
-    rect m3 [expr {$x - 0.8}] [expr {$rb_y - 0.3}] [expr {$x + 0.8}] [expr {$rb_y + 0.3}]
-    rect via2 [expr {$x - 0.6}] [expr {$rb_y - 0.14}] [expr {$x + 0.6}] [expr {$rb_y + 0.14}]
+    set y [expr {$rb_y + $end * $rb_pad}]
+    rect m1 [expr {$rb_x - 0.3}] [expr {$y - 0.8}] [expr {$rb_x + 0.3}] [expr {$y + 0.8}]
+    rect m2 [expr {$rb_x - 0.3}] [expr {$y - 0.8}] [expr {$rb_x + 0.3}] [expr {$y + 0.8}]
+    rect via1 [expr {$rb_x - 0.13}] [expr {$y - 0.6}] [expr {$rb_x + 0.13}] [expr {$y + 0.6}]
+    rect m3 [expr {$rb_x - 0.3}] [expr {$y - 0.8}] [expr {$rb_x + 0.3}] [expr {$y + 0.8}]
+    rect via2 [expr {$rb_x - 0.14}] [expr {$y - 0.6}] [expr {$rb_x + 0.14}] [expr {$y + 0.6}]
 }
-rect m3 [expr {$rb_x + $rb_pad}] [expr {$rb_y - 0.3}] [expr {$cc_x0 + 1.0}] [expr {$rb_y + 0.3}]
-set rb_ring [expr {$rb_y + 0.74}]
-rect mcon [expr {$rb_x - 10.0}] [expr {$rb_ring - 0.085}] [expr {$rb_x + 10.0}] [expr {$rb_ring + 0.085}]
-rect m1 [expr {$rb_x - 10.1}] [expr {$rb_ring - 0.115}] [expr {$rb_x + 10.1}] [expr {$rb_ring + 0.115}]
-stack $rb_x [expr {$rb_ring + 0.4}] m3
-rect m3 [expr {$rb_x - 0.5}] [expr {$rb_ring + 0.4}] [expr {$rb_x + 0.5}] [lindex $bus(vss_top) 0]
+rect m3 [expr {$cc_x1 - 1.0}] [expr {$rb_y - $rb_pad - 0.8}] [expr {$rb_x + 0.3}] [expr {$rb_y - $rb_pad + 0.8}]
 
 # padding capacitor on ncs, bottom plate on the cascode ring
 set pad_x [expr {$casc_x1 + 6.5}]
@@ -610,8 +707,15 @@ proc hbus {name x0 x1} {
 }
 hbus vg_cg_top [lindex $spine_vg_cg 0] $bus_x1
 hbus vg_cg_bot [lindex $spine_vg_cg 0] $bus_x1
-hbus gcs_top $bus_x0 [expr {$cc_x0 + 1.0}]
-hbus gcs_bot $bus_x0 [expr {$cc_x0 + 1.0}]
+
+# The gcs buses run on m4, where the risers that cross them couple less, and step down to m3
+# at the end of the row to meet the coupling capacitor's bottom plates.
+foreach name {gcs_top gcs_bot} {
+    lassign $bus($name) y0 y1
+    rect m4 $bus_x0 $y0 $bus_x1 $y1
+    rect m3 [expr {$bus_x1 - 3.0}] $y0 [expr {$cc_x0 + 1.0}] $y1
+    via3 [expr {$bus_x1 - 2.9}] [expr {$y0 + 0.2}] [expr {$bus_x1 - 0.2}] [expr {$y1 - 0.2}]
+}
 hbus vss_main [lindex $spine_vss 0] $bus_x1
 hbus rfin $bus_x0 $bus_x1
 hbus ncg_main $bus_x0 $bus_x1
@@ -621,46 +725,56 @@ hbus vb_casc_bot [lindex $spine_vb_casc 0] [expr {$casc_x1 + 0.3}]
 hbus ncs $bus_x0 $bus_x1
 set load_half [expr {($load_count * 2.85 + ($load_count - 1) * 0.48) / 2.0 + 0.565}]
 hbus ncg_load [expr {$load_xc - $load_half}] [expr {$load_xc + $load_half}]
-lassign $buffer_x(p) gx0 gx1 fx_p
-lassign $buffer_x(n) hx0 hx1 fx_n
-set bh [expr {$geo(bsink,half) + 0.7}]
 hbus vdd [expr {min($load_xc - $load_half, $gx0 - $bh)}] [expr {max($load_xc + $load_half, $hx1 + $bh)}]
 hbus vb_sink [expr {$sink_x0 - 1.0}] [expr {$sink_x1 + 1.0}]
-hbus vss_top [lindex $spine_vss 0] [expr {$rb_x + 1.0}]
-hbus vb_buf [expr {$gx0 - $bh}] [expr {$hx1 + $bh}]
+hbus vss_top [lindex $spine_vss 0] [expr {$sink_x1 + 1.0}]
+hbus vb_buf_top [expr {$gx0 - $bh}] [expr {$hx1 + $bh}]
+hbus vb_buf_bot [expr {$gx0 - $bh}] [expr {$hx1 + $bh}]
 hbus vss_bottom [lindex $spine_vss 0] [expr {$hx1 + $bh}]
 set fh [expr {$geo(follower,half) + 0.3}]
-lassign $bus(in) y0 y1
-rect m3 [expr {$fx_p - $fh}] $y0 [expr {$fx_p + $fh}] $y1
-rect m3 [expr {$fx_n - $fh}] $y0 [expr {$fx_n + $fh}] $y1
+foreach name {in_top in_bot} {
+    lassign $bus($name) y0 y1
+    rect m3 [expr {$fx_p - $fh}] $y0 [expr {$fx_p + $fh}] $y1
+    rect m3 [expr {$fx_n - $fh}] $y0 [expr {$fx_n + $fh}] $y1
+}
 lassign $bus(out) y0 y1
 rect m3 [expr {$gx0 - $bh}] $y0 [expr {$gx1 + $bh}] $y1
 rect m3 [expr {$hx0 - $bh}] $y0 [expr {$hx1 + $bh}] $y1
 
-# vss and rfin doubled on m4 along the main row
-foreach name {vss_main rfin} x0 [list [lindex $spine_vss 0] $bus_x0] {
-    lassign $bus($name) y0 y1
-    rect m4 $x0 $y0 [expr {$bus_x1 - 0.5}] $y1
-    via3 [expr {$x0 + 0.3}] [expr {$y0 + 0.3}] [expr {$bus_x1 - 0.8}] [expr {$y1 - 0.3}]
-}
+# rfin onto m4 at the coupling capacitor end
+lassign $bus(rfin) y0 y1
+via3 [expr {$bus_x1 - 2.9}] [expr {$y0 + 0.3}] [expr {$bus_x1 - 0.5}] [expr {$y1 - 0.3}]
 
 # ncg from the CG drains to the load row over the cascode row, then to the outp follower
 set strap_x [expr {$pad_x + 8.0}]
+set ncg_straps {}
 while {$strap_x < $bus_x1 - 2.0} {
-    if {abs($strap_x - $fx_n) > 4.0} {
+    if {abs($strap_x - $fx_n) > 6.0} {
+        lappend ncg_straps $strap_x
         rect m4 [expr {$strap_x - 1.0}] [lindex $bus(ncg_load) 0] [expr {$strap_x + 1.0}] [lindex $bus(ncg_main) 1]
         foreach name {ncg_main ncg_load} {
             lassign [inner $name] r0 r1
             via3 [expr {$strap_x - 0.8}] $r0 [expr {$strap_x + 0.8}] $r1
         }
     }
-    set strap_x [expr {$strap_x + 10.0}]
+    set strap_x [expr {$strap_x + 20.0}]
 }
+
+# follower gates from ncg and ncs, top and bottom gate buses joined on the same strap
 foreach {from fx} [list ncg_load $fx_p ncs $fx_n] {
-    rect m4 [expr {$fx - 1.0}] [lindex $bus(in) 0] [expr {$fx + 1.0}] [lindex $bus($from) 1]
-    foreach name [list $from in] {
+    rect m4 [expr {$fx - 1.0}] [lindex $bus(in_bot) 0] [expr {$fx + 1.0}] [lindex $bus($from) 1]
+    foreach name [list $from in_top in_bot] {
         lassign [inner $name] r0 r1
         via3 [expr {$fx - 0.8}] $r0 [expr {$fx + 0.8}] $r1
+    }
+}
+
+# buffer sink gate buses joined at both ends of each group
+foreach x [list [expr {$gx0 - $bh + 0.6}] [expr {$gx1 + $bh - 0.6}] [expr {$hx0 - $bh + 0.6}] [expr {$hx1 + $bh - 0.6}]] {
+    rect m4 [expr {$x - 0.5}] [lindex $bus(vb_buf_bot) 0] [expr {$x + 0.5}] [lindex $bus(vb_buf_top) 1]
+    foreach name {vb_buf_top vb_buf_bot} {
+        lassign [inner $name] r0 r1
+        via3 [expr {$x - 0.3}] $r0 [expr {$x + 0.3}] $r1
     }
 }
 
@@ -671,11 +785,7 @@ foreach name {vss_top vss_main vss_bottom} {
     lassign [inner $name] r0 r1
     via3 [expr {[lindex $spine_vss 0] + 0.3}] $r0 [expr {[lindex $spine_vss 1] - 0.3}] $r1
 }
-set load_ring [expr {$load_xc - $load_half}]
-rect mcon [expr {$load_ring - 0.085}] [expr {$load_y - 2.0}] [expr {$load_ring + 0.085}] [expr {$load_y + 2.0}]
-rect m1 [expr {$load_ring - 0.115}] [expr {$load_y - 2.1}] [expr {$load_ring + 0.115}] [expr {$load_y + 2.1}]
-foreach {ring_x ring_y} [list $ring_x0 0 $ring_x0 $casc_y [expr {$sink_x0 - 0.7}] $sink_y \
-        $load_ring $load_y [expr {$gx0 - $bh}] $bsink_y] {
+foreach {ring_x ring_y} [list $ring_x0 0 $ring_x0 $casc_y [expr {$sink_x0 - 0.7}] $sink_y [expr {$gx0 - $bh}] $bsink_y] {
     rect m1 $sx [expr {$ring_y - 0.3}] $ring_x [expr {$ring_y + 0.3}]
     stack $sx $ring_y
 }
@@ -691,7 +801,38 @@ foreach {spine top bot} [list $spine_vg_cg vg_cg_top vg_cg_bot $spine_vb_casc vb
     }
 }
 
-# ports, with rfin, vss and vdd taken from the middle of the rows
+# vss plane on m5 from the main row down to the buffer sinks
+puts "drawing the vss plane"
+set plane_x0 0.0
+set plane_y0 [expr {[lindex $bus(vss_bottom) 0] - 0.3}]
+set plane_y1 [expr {[lindex $bus(vss_main) 1] + 0.05}]
+rect m5 $plane_x0 $plane_y0 $bus_x1 $plane_y1
+
+# Open the plane over the gcs buses, leaving bridges across them every 20 um for the CS
+# current, and over the ncg and follower gate straps.
+foreach name {gcs_top gcs_bot} {
+    lassign $bus($name) y0 y1
+    for {set x $bus_x0} {$x < $bus_x1} {set x [expr {$x + 20.0}]} {
+        box values ${x}um [expr {$y0 - 0.8}]um [expr {min($x + 18.4, $bus_x1 + 0.1)}]um [expr {$y1 + 0.8}]um
+        erase m5
+    }
+}
+foreach x $ncg_straps {
+    box values [expr {$x - 1.8}]um [lindex $bus(ncg_load) 0]um [expr {$x + 1.8}]um [lindex $bus(ncg_main) 0]um
+    erase m5
+}
+foreach x [list $fx_p $fx_n] from {ncg_load ncs} {
+    box values [expr {$x - 1.8}]um [expr {[lindex $bus(in_bot) 0] - 0.8}]um [expr {$x + 1.8}]um [expr {[lindex $bus($from) 1] + 0.8}]um
+    erase m5
+}
+foreach name {vss_main vss_bottom} x1 [list $bus_x1 [expr {$hx1 + $bh}]] {
+    lassign $bus($name) y0 y1
+    for {set x [expr {[lindex $spine_vss 1] + 3.0}]} {$x < $x1 - 2.0} {set x [expr {$x + 12.0}]} {
+        plane_tie $x $y0 $y1
+    }
+}
+
+# ports, with rfin at the coupling capacitor, the outputs under their followers and vss in the middle of the plane
 puts "labelling ports"
 proc bus_label {name port x0 x1} {
     global bus
@@ -699,18 +840,19 @@ proc bus_label {name port x0 x1} {
     port_label $port m3 $x0 $y0 $x1 $y1
 }
 lassign [inner rfin] y0 y1
-port_label rfin m4 [expr {$load_xc - 1.0}] $y0 [expr {$load_xc + 1.0}] $y1
+port_label rfin m4 [expr {$bus_x1 - 2.0}] $y0 [expr {$bus_x1 - 0.5}] $y1
 bus_label vg_cg_top vg_cg 5.5 7.0
-set x [expr {$rb_x - $rb_pad}]
-port_label vb_cs m3 [expr {$x - 0.6}] [expr {$rb_y - 0.2}] [expr {$x + 0.6}] [expr {$rb_y + 0.2}]
+set y [expr {$rb_y + $rb_pad}]
+port_label vb_cs m3 [expr {$rb_x - 0.2}] [expr {$y - 0.6}] [expr {$rb_x + 0.2}] [expr {$y + 0.6}]
 bus_label vb_sink vb_sink [expr {$sink_x0 - 0.9}] [expr {$sink_x0 + 0.5}]
 bus_label vb_casc_top vb_casc 5.5 7.0
-bus_label vb_buf vb_buf [expr {$gx0 - $bh + 0.1}] [expr {$gx0 - $bh + 1.5}]
-bus_label out outp [expr {$gx0 - $bh + 0.1}] [expr {$gx0 - $bh + 1.5}]
-bus_label out outn [expr {$hx0 - $bh + 0.1}] [expr {$hx0 - $bh + 1.5}]
+set x [expr {($gx1 + $hx0) / 2.0}]
+bus_label vb_buf_top vb_buf [expr {$x - 0.7}] [expr {$x + 0.7}]
+bus_label out outp [expr {$fx_p - 0.7}] [expr {$fx_p + 0.7}]
+bus_label out outn [expr {$fx_n - 0.7}] [expr {$fx_n + 0.7}]
 bus_label vdd vdd [expr {$load_xc - 1.0}] [expr {$load_xc + 1.0}]
-lassign [inner vss_main] y0 y1
-port_label vss m4 [expr {$load_xc - 1.0}] $y0 [expr {$load_xc + 1.0}] $y1
+set y [expr {([lindex $bus(vdd) 0] + [lindex $bus(vdd) 1]) / 2.0}]
+port_label vss m5 [expr {$load_xc - 1.0}] [expr {$y - 1.0}] [expr {$load_xc + 1.0}] [expr {$y + 1.0}]
 
 # write the cells and a GDS copy
 select top cell

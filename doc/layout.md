@@ -4,35 +4,48 @@ The core `aitenna_core` is one drawn cell that holds the CG stage with its sink,
 
 ![Core layout](aitenna_core.png)
 
+The picture shows the metal up to m4, and the m5 `vss` plane in outline only.
+
 ## Floorplan
 
-The transistor and resistor rows fill the left of the cell and C_C the right. From top to bottom you find:
+The transistor and resistor rows fill the left of the cell, and C_C sits right beside the main row. From top to bottom you find:
 
-- the upper `vss` bus, which takes the sink resistors and the guard ring of R_B,
-- the CG sink, each degenerated unit below its own source resistor, with R_B to its right,
+- the upper `vss` bus and the CG sink, each degenerated unit below its own source resistor,
 - the `vb_sink` and `rfin` buses,
-- the main row of CG and CS units, with `vss`, `vg_cg` and `gcs` above it and `ncg`, `vg_cg`, `gcs` and `nx` below it,
-- the cascode row with its `vb_casc` buses,
+- the main row of CG and CS units, with `gcs`, `vg_cg` and `vss` above it and `gcs`, `vg_cg`, `ncg` and `nx` below it,
+- the cascode row with its `vb_casc` buses and the padding capacitor,
 - the `ncs` and `ncg` buses, then the row of R_CG and R_CS units and the `vdd` bus,
-- the two followers, each in its own deep n-well over its sink units, with the `out`, `vb_buf` and lower `vss` buses.
+- the two followers, each in its own deep n-well, with the `out` bus below,
+- the buffer sinks between their two `vb_buf` buses, above the lower `vss` bus.
 
-Every transistor strip has an m2 riser, and a via2 where the riser crosses its own bus decides the net, so every active unit of a row is the same cell. The `vss` and `ncg` buses, which carry the current of the main row, sit nearest to it. `vss` and `rfin` are doubled on m4 along the main row, and the `rfin` strap continues onto the top plates of C_C. The bottom plates of C_C form one m3 sheet that the `gcs` buses run into. `ncg` crosses the cascode row on m4 straps. Every p-tap ring is tied to an m4 `vss` spine on the left, which also carries the `vss` buses, and two more m4 spines join the upper and lower `vg_cg` and `vb_casc` buses.
+Every transistor strip has an m2 riser, and a via2 where the riser crosses its own bus decides the net, so every active unit of a row is the same cell. Each strip is tied to its riser by a short via1 at the riser's end, because a via along the whole strip extracts as a mesh of resistors and lowers the strip's resistance by only a few percent.
 
-Each follower keeps its body on its source, so its p-well is isolated in a deep n-well. The p-tap ring inside is tied to `out`, and the n-well ring to `vdd`.
+The `gcs` buses lie nearest the main row, over its tap ring, and run on m4. The CS gate stubs are therefore short and run beside no source or drain riser, and the risers that cross the buses couple less to them than on m3. At the end of the row both buses step down to m3 and run into the bottom plates of C_C. The six plates stand in two rows of three, one row on each side of the `gcs` buses, and their bottom plates form one m3 sheet. Their top plates are joined on m4 and fed from the `rfin` bus. R_B stands along the right edge of C_C, from the sheet up to `vb_cs`. The CG units reach `vg_cg` and `rfin` through m2 extensions drawn in the top cell, so no CS riser runs under `rfin`.
+
+Every gate finger of the CG, CS, cascode, follower and buffer-sink units is contacted at both ends, and the CG sink at one end. The kit's generator alternates the contacts of fingers at L = 0.15 um, so the script asks for both and joins the heads with poly, li and m1 bars. The m1 bar spreads the gate current along the unit, so one to three stubs a bar feed it. A CS or CG unit has one stub on each bar, the bottom one at the end strip, beside a single drain riser. The follower gate buses lie over the follower's own rings, and the `ncg` and `ncs` straps on m4 join the buses above and below each follower.
+
+## Supplies and substrate
+
+A `vss` plane on m5 covers the left of the cell from the main-row `vss` bus down to the buffer sinks. It is tied every 12 um to the `vss` bus of the main row and to the lower `vss` bus by via3 and via4 stacks. It is open over the `gcs` buses, with bridges every 20 um, and over the m4 straps of `ncg` and of the follower gates. The CS sources and the buffer sinks, which carry most of the current and have no degeneration, therefore both reach the `vss` port through a few tenths of an ohm. An m4 spine on the left ties the three `vss` buses and the tap ring of every row.
+
+Each row has one p-tap ring with m1 over it. The tap is contacted by single cuts, each with its own li pad, every 3 um, and the body rings of the followers every 1 um. A continuous contact row with an li strip extracts as a dense mesh of resistors, which made up most of the netlist before. The load, sink and R_B resistors have no guard ring of their own.
+
+Each follower keeps its body on its source, so its p-well is isolated in a deep n-well. The p-tap ring inside is tied to `out`, and the n-tap ring of the deep n-well to `vdd`.
 
 ## Ports
 
-Every port is labelled on metal in the top cell. The extracted netlist takes each port at its label, so `rfin`, `vss` and `vdd` are labelled in the middle of their rows.
+Every port is labelled on metal in the top cell. The extracted netlist takes each port at its label.
 
 | port | layer | place |
 |---|---|---|
-| rfin | m4 | strap over the `rfin` bus, middle of the main row |
-| vss | m4 | strap over the `vss` bus of the main row, middle of the row |
+| rfin | m4 | right end of the `rfin` bus, where it meets C_C |
+| vss | m5 | plane, above the middle of the `vdd` bus |
 | vdd | m3 | `vdd` bus under the load row, middle of the row |
 | vg_cg, vb_casc | m3 | upper buses, left of the rows |
 | vb_sink | m3 | `vb_sink` bus, left end |
-| vb_cs | m3 | far end of R_B |
-| vb_buf, outp, outn | m3 | buffer buses, left ends |
+| vb_cs | m3 | upper end of R_B |
+| vb_buf | m3 | upper `vb_buf` bus, between the two buffers |
+| outp, outn | m3 | `out` bus, under each follower |
 
 ## Matching
 
@@ -40,14 +53,12 @@ The CG and CS units sit in one row, with a shorted dummy at each end. Their orde
 
 | row | order (A = CG or R_CG, B = CS or R_CS, D = dummy) | centroids |
 |---|---|---|
-| main | `DBBABBBBABBBBABBBBABBABBBBABBBBABBBBABBD` | 19.5 and 19.5 |
-| load | `DBBBABBBBBBABADBBBABBBBBABBBD` | 14.0 and 14.0 |
-
-Every gate finger of the CG, CS and cascode units is contacted at both ends. The kit's generator alternates the contacts of fingers at L = 0.15 um, so the script asks for both and joins the heads with poly, li and m1 bars at the top and at the bottom of each unit.
+| main | `DBBBABBBBABBBBBABBBBABBBBABBBBABBBBBABBBBABBBD` | 22.5 and 22.5 |
+| load | `DBBBABBBBBBBABBADBBBBABBBBBBABBBD` | 16.0 and 16.0 |
 
 ## Rebuilding
 
-The unit counts and the unit geometry are variables at the top of the script, and the row orders, buses, rings and straps follow from them. After a change of count in the leaf schematics, you change the matching line there and rebuild:
+The unit counts and the unit geometry are variables at the top of the script, and the row orders, buses, rings, plane and straps follow from them. After a change of count in the leaf schematics, you change the matching line there and rebuild:
 
 ```
 make netlist
@@ -58,16 +69,20 @@ $PYTHON_EXE doc/plot_layout.py
 
 `make layout` writes `build/layout/aitenna_core.mag`, its subcells and `aitenna_core.gds`, and fails if the script stops before the GDS is written. The last command redraws the picture above from that GDS.
 
-## Gate resistance
+## Gate and contact resistance
 
-The kit's MOS models have no gate resistance, and Magic's extraction adds none over the channel, so it is estimated here from the drawn unit (4 fingers of W = 4 um, L = 0.15 um). With the kit's poly sheet resistance of 48.2 ohm per square, a finger measures 1285 ohm from end to end. Fed from both ends, it acts as one twelfth of that, 107 ohm. Each end adds one poly contact of 152 ohm (the kit's extraction value) and 0.73 square of poly between the channel and the contact head, 35 ohm, so the two ends in parallel add 94 ohm. A finger is therefore about 200 ohm and a unit about 50 ohm.
+The kit's MOS models have no gate resistance, and the leaf schematics carry none. Magic's extraction places the gate of each finger at the middle of its channel and adds the poly from there to each contact, the poly contact (152 ohm a cut) and the li and m1 above it. A CS finger (W = 4 um, L = 0.15 um) contacted at both ends extracts as 437 ohm, measured on one unit drawn alone, where a distributed line fed from both ends gives about 200 ohm. The extracted CS gate is therefore about twice the physical one. The source and drain strips likewise carry the diffusion contact (185 ohm a cut) and the via stack to their bus, so one CS finger sees about 29 ohm from its source to the `vss` bus.
 
-| device | fingers | gate resistance |
-|---|---|---|
-| M_CS, 30 units | 120 | 1.7 ohm |
-| M_CG, 8 units | 32 | 6.3 ohm |
+The table gives the resistance of each net between the points named, with equal current drawn at every terminal, in the netlist extracted by `signoff run signoff/aitenna_core.toml --only drc,lvs,pex`. Most of each figure lies inside the units.
 
-An earlier noise-bench run at tt, with 7 ohm added at the CS gate in a copy of the CS netlist, raised the noise figure by 0.19 dB, so the CS term here is worth about 0.05 dB. The CG gate sits on the filtered `vg_cg`, and its gate-resistance noise enters like the CG channel noise, which the two paths cancel.
+| net | from | to | resistance |
+|---|---|---|---|
+| gcs | C_C bottom plates | 144 CS gates | 3.6 ohm |
+| ncg | R_CG units | 40 follower gates | 16.9 ohm |
+| vb_buf | port | 128 buffer-sink gates | 3.4 ohm |
+| vss | port | 144 CS sources | 0.34 ohm |
+| vss | port | 128 buffer-sink sources | 0.42 ohm |
+| rfin | port | 32 CG sources | 2.1 ohm |
 
 ## Extraction
 
@@ -75,8 +90,8 @@ An earlier noise-bench run at tt, with 7 ohm added at the CS gate in a copy of t
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 18.72 dB | 18.03 dB |
-| ss_hot_lowres | 17.74 dB | 17.08 dB |
-| ff_cold | 18.37 dB | 17.71 dB |
+| tt | 18.69 dB | 18.13 dB |
+| ss_hot_lowres | 17.69 dB | 17.13 dB |
+| ff_cold | 18.33 dB | 17.80 dB |
 
-Most of the difference is resistance. In copies of the extracted tt netlist run with the same deck, setting every wiring resistor to zero gave 18.55 dB, setting only those of `vss` to zero gave 18.33 dB, and only those of `rfin` and `gcs` 18.16 dB. The `vss` share is mostly the diffusion contacts and risers of each CS unit, which the schematic does not have. The extracted netlist holds 2093 fF and 46529 resistors of wiring, and the three-point AC deck of the row takes 23 s at tt on one thread, so benches of the whole circuit on it will run far longer than on the schematic.
+Most of the difference is resistance. In copies of the extracted tt netlist run with the same deck, setting every wiring resistor to zero gave 18.66 dB, setting only those of `vss` to zero gave 18.39 dB, and only those of `rfin` and `gcs` 18.30 dB. The extracted netlist holds 2054 fF and 11244 resistors of wiring.
