@@ -24,19 +24,20 @@ First review
      - serious
      - CG and CS units in moderate inversion. A fifth corner, ss_hot_lowres, closes the DC budget.
      - rows gain, function and imbalance at ss_hot_lowres. The function bench prints every bias net
-       and the saturation margins (``function.margin_*_v``) at every corner.
+       and the margins bench prints the saturation margins (``margins.margin_*_v``), each held to 50 mV
+       by a row, at every corner.
    * - 2
      - With nfet_01v8 the CG gate needs the whole supply at ss_cold.
      - serious
      - Unit transistor nfet_01v8_lvt.
-     - rows function and gain at ss_cold, ``function.headroom_cg_v`` at every corner.
+     - rows function and gain at ss_cold, ``margins.headroom_cg_v`` at every corner.
    * - 3
      - A replica stack of two current sources in series leaves rfin undefined and can lock at zero
        current.
      - serious
      - The CG gate comes from one diode-connected CG unit on a resistor, so one element sets the
        node. See the later change C1 below, which replaced the wide-swing sink replica.
-     - rows function at every corner, ``function.dc_rfin_v`` and ``function.margin_sink_cg_v``.
+     - rows function and margin_sink_cg at every corner, ``function.dc_rfin_v``.
    * - 4
      - Body effect breaks the N scaling of the CS stage.
      - serious
@@ -116,7 +117,7 @@ Second review
      - serious
      - The 1 pF capacitor connects to the output and the switch goes from the capacitor to vss with
        its gate at vdd, so it sees the whole supply.
-     - row mixer_on of signoff/aitenna.toml (``function.switch_overdrive_v``, at least 0.4 V) at
+     - row mixer_on of signoff/aitenna.toml (``margins.switch_overdrive_v``, at least 0.4 V) at
        every corner. With the plan's order the function bench's operating point gave 0.24 V at
        ss_cold and 0.31 V at tt, and the row fails there. With the fix the lowest is 0.84 V at ss_cold.
    * - R2.2
@@ -151,14 +152,14 @@ calculation only.
      - serious
      - The CG current stays at 1.5 mA and its transconductance comes from eight units at lower
        density. R_CG gains a fifth unit, which raises ncg. The followers are 200 um wide, so their
-       Vgs is lower. The buffer sinks keep 142 mV at ss_hot_lowres.
+       Vgs is lower. The buffer sinks keep 138 mV at ss_hot_lowres.
      - row margin_buffer_sink (``margins.margin_buffer_sink_v``) at every corner, on the schematic
        leaves.
    * - N2
      - Closing NF before Rin undoes itself, because the CS, R_CS and buffer terms grow as
        (1 + Rs/Rin)^2, and full centring needs about 40.7 mW.
      - serious
-     - Rin and gm_CS sized as one change: 30 CS units at the landed density with R_CS of 21 units set
+     - Rin and gm_CS sized as one change: 36 CS units at the landed density with R_CS of 25 units set
        from the 900 MHz imbalance at ss_hot, and Rin held near 53 ohm at tt and below 79 ohm
        everywhere. The attempts are in doc/failures.md. Power is 35.6 mW at tt, and C_C and R_B are
        unchanged, so start-up holds.
@@ -197,8 +198,9 @@ calculation only.
      - A 42 to 60 ohm Rin window does not fit the 1.45 times spread.
      - minor
      - The window is the S11 target's, 32 to 79 ohm. The resistance at the pin at 150 MHz now spans
-       45 ohm (ss_cold) to 64 ohm (ss_hot) over the corners and 71 ohm at the high-poly crossing
-       (``ac.rin_150_ohm``, ``signoff sim`` on the schematic and ``make crossings``).
+       47 ohm (ss_cold) to 66 ohm (ss_hot) over the corners and 72 ohm at the high-poly crossing, on
+       the extracted core (``ac.rin_150_ohm``, ``signoff run signoff/aitenna.toml`` and ``make
+       crossings``).
      - row s11 at every corner, rows nf_fast_hot and s11_fast_hot, doc/crossings.md.
    * - N8
      - The kit's models have no gate resistance and Magic's extraction adds none over the channel.
@@ -233,18 +235,30 @@ outside the design.
        diode-connected degenerated sink units was simulated with the function bench's operating
        point, and vdd - vg_cg fell to 0.085 V at ss_cold against the 0.2 V of finding 2, where R_x
        keeps 0.33 V.
-     - rows nf and function at every corner, ``function.margin_sink_cg_v`` (lowest -0.04 V, at
-       ss_hot_lowres, where the degenerated sink still holds its current).
+     - rows nf, function and margin_sink_cg at every corner (the sink was at -0.04 V at
+       ss_hot_lowres until the resizing of finding N3).
    * - C2
      - The output buffers' sinks went into triode at 125 C and the gain fell to 12.2 dB at
        ss_hot_lowres (first complete run of signoff/aitenna.toml).
      - serious
      - Sinks of four 80 um units at L = 0.25 um and 120 um followers with body tied to source.
-     - row gain at ss_hot_lowres, ``function.margin_buf_v`` at every corner.
+     - row gain at ss_hot_lowres, row margin_buffer_sink at every corner.
    * - C3
      - With the CG output conductance larger than planned, 15 CS units at the CG's current density
        made outn 2.4 dB stronger than outp (flat core netlist at tt, made while sizing and not kept).
      - serious
-     - The CS replica runs 9 mirror fingers a CS unit against 15 for the CG replica, so the balance
-       is set by a current ratio, chosen at ss_hot.
+     - The CS replica ran 9 mirror fingers a CS unit against 15 for the CG replica, so the balance
+       was set by a current ratio, chosen at ss_hot. Since the resizing of finding N2 the CS units
+       keep that current and the balance is set by the R_CS count against R_CG at ss_hot.
      - row imbalance, ``ac.balance_*_db`` at every corner.
+   * - C4
+     - On the core extracted with resistance, the noise figure rose from 4.42 to 5.28 dB at
+       ss_hot_lowres, the wiring adding 0.22 to F - 1 at tt, and the supply current fell 10 % through
+       vss wiring in the CS and buffer-sink sources (``signoff sim`` noise and power on the first
+       drawn core).
+     - serious
+     - Six more CS units with R_CS of 25 units, the buffer replica at half its current, and the core
+       rerouted (gcs on m4 beside the row, an m5 vss plane, both-end follower gates). The noise
+       figure is 4.87 dB at ss_hot_lowres, still above 4.8 dB, and stands in signoff/pending with
+       its attempts (doc/failures.md).
+     - rows nf and power, ``make noise-budget`` on the extracted core.

@@ -12,16 +12,16 @@ exploiting Simultaneous Output Balancing and Noise/Distortion Canceling" (sectio
 ```
                  vdd                              vdd
                   |                                |
-           R_CG (4 load units)              R_CS (12 load units)
+           R_CG (5 load units)              R_CS (25 load units)
                   |                                |
       +--------- ncg ---> [buffer] ---> outp      ncs ---> [buffer] ---> outn
       |           |                                |
-      |  vg_cg -- M_CG (4 units)       vb_casc -- M_CASC (5 units)
+      |  vg_cg -- M_CG (8 units)       vb_casc -- M_CASC (12 units)
       |           |                                |
- rfin +-----------+---- C_C ---- gcs ----------- M_CS (15 units)
+ rfin +-----------+---- C_C ---- gcs ----------- M_CS (36 units)
       |                           |                |
       |  vb_sink -- M_SINK        R_B -- vb_cs    vss
-      |    (5 degenerated units)
+      |    (6 degenerated units)
       |
  en -> [aitenna_bias: constant-gm core, start-up, enable, replicas, filters]
             -> vg_cg vb_sink vb_cs vb_casc vb_buf
@@ -29,45 +29,63 @@ exploiting Simultaneous Output Balancing and Noise/Distortion Canceling" (sectio
 
 ## Results
 
-Every figure below is on the schematic transistors with estimated wire loads, from
-`signoff run signoff/aitenna.toml` as `make check` runs it in a clean clone (the bench and the
-corner of the worst value are named). The
-core is not drawn yet, so no figure is from an extracted layout, and the model rows have no model
+The core (CG, CS and both buffers) is drawn, and the whole-circuit rows run on the top level with
+the core extracted with resistance and capacitance and the bias block as a schematic. Every figure
+below is from `signoff run signoff/aitenna.toml` as `make check` runs it on this tree. The source
+column says whether a figure comes from the extracted core or from the schematic leaves with
+estimated wire loads. Because the bias block is not drawn yet, signoff itself prints every row as
+met or missed "on the schematic". No figure comes from the real-number model, which is not built
 yet. Rows that are not met stand in signoff/pending.
 
-| row | limit | worst | bench, corner | status |
-|---|---|---|---|---|
-| gain | at least 13 dB | 16.37 dB | ac, ss_hot_lowres | met on the schematic |
-| s11 | at most -10 dB | -11.46 dB | ac, ss_hot | met on the schematic |
-| nf | at most 4.8 dB | 5.15 dB | noise, ss_hot_lowres (4.96 dB at ss_hot, 3.81 dB at tt) | not met |
-| iip3 | at least -10 dBm | -3.65 dBm | iip3, ss_hot_lowres | met |
-| imbalance | within 0.6 dB, mean and 3 sigma | -0.42 to +0.47 dB | imbalance, ss_hot, 30 samples | met |
-| nf_vs_baseline | at least 1.0 dB | 2.10 dB | baseline, tt | met |
-| power | at most 40 mW | 29.3 mW | power, tt | met |
-| function_tt | at least 13 dB | 18.06 dB | function, tt | met |
-| function | at least 13 dB | 16.37 dB | function, ss_hot_lowres | met |
-| startup_enable | at most 5000 ns | 1870 ns | startup, ss_hot | met |
-| startup_supply | at most 5000 ns | 1725 ns | startup, ss_hot | met |
-| bias_loop | at most -3 dB | -7.59 dB | bias_loop, ss_cold | met |
-| mixer_on | at least 0.4 V | 0.84 V | function, ss_cold | met |
-| model_verilator, model_icarus | at most 0.5 dB | | | model not built |
-| nf_500 (stretch) | at most 3.5 dB | 3.72 dB | noise, tt | not met, printed only |
-| iip2_model (stretch) | at least +20 dBm | | | model not built |
+| row | limit | worst | source | bench, corner | status |
+|---|---|---|---|---|---|
+| gain | at least 13 dB | 17.31 dB | extracted | ac, ss_hot_lowres | met |
+| s11 | at most -10 dB | -11.52 dB | extracted | ac, ss_hot | met |
+| nf | at most 4.8 dB | 4.87 dB | extracted | noise, ss_hot_lowres (4.68 dB at ss_hot, 3.69 dB at tt) | not met |
+| iip3 | at least -10 dBm | 0.54 dBm | schematic | iip3, ss_hot_lowres | met |
+| imbalance | within 0.6 dB, mean and 3 sigma | -0.10 to +0.36 dB | schematic | imbalance, ss_hot, 30 samples | met |
+| nf_vs_baseline | at least 1.0 dB | 2.28 dB | schematic | baseline, tt | met |
+| power | at most 40 mW | 36.2 mW | extracted | power, tt | met |
+| function_tt | at least 13 dB | 18.32 dB | extracted | function, tt | met |
+| function | at least 13 dB | 17.32 dB | extracted | function, ss_hot_lowres | met |
+| startup_enable | at most 5000 ns | 2420 ns | extracted | startup, ss_hot | met |
+| startup_supply | at most 5000 ns | 2279 ns | extracted | startup, ss_hot | met |
+| bias_loop | at most -3 dB | -7.59 dB | schematic | bias_loop, ss_cold | met |
+| mixer_on | at least 0.4 V | 0.84 V | schematic | margins, ss_cold | met |
+| margin_sink_cg, margin_buffer_sink, margin_cs, margin_casc, margin_replica_feed | at least 0.05 V | 0.056 V (replica feed) | schematic | margins, ss_hot_lowres | met |
+| nf_fast_hot | at most 4.8 dB | 4.68 dB | extracted | noise, ff at 1.62 V and 125 C | met |
+| s11_fast_hot | at most -10 dB | -12.12 dB | extracted | ac, ff at 1.62 V and 125 C | met |
+| model_verilator, model_icarus | at most 0.5 dB | | | | model not built |
+| nf_500 (stretch) | at most 3.5 dB | 3.41 dB | extracted | noise, tt | met, printed only |
+| iip2_model (stretch) | at least +20 dBm | | | | model not built |
 
-The datasheet (doc/datasheet.md) gives every corner, and doc/design_review.rst the review findings
-with the row that covers each one.
+`signoff run signoff/aitenna_core.toml` judges the drawn core: no DRC violation, LVS matching 116
+devices and 10 ports, and the planted layout fault caught by LVS. Its one row, the core's gain at
+500 MHz, reads 17.13 dB at worst (ss_hot_lowres) on the extracted core, but signoff counts it as met
+on the schematic only while the bias block that feeds it is a schematic, so it stands in
+signoff/pending.
+
+The datasheet (doc/datasheet.md) gives every corner, the schematic figures beside the extracted
+ones, the noise budget and the layout. doc/design_review.rst holds the review findings with the
+row that covers each one.
 
 ## Use
 
-`make` netlists the four xschem leaf cells into build/xschem, runs the main benches (ac, noise,
-power, function) at tt with `signoff sim` and prints the results table.
+`make` netlists the xschem cells into build/xschem, runs the main benches (ac, noise, power,
+function) at tt with `signoff sim` and prints the results table. The top-level benches need the
+drawn core, so run `make layout` first.
 
-`make check` builds everything from source, runs the pytest tests of the measurement code, and runs
-`signoff run` on every configuration in signoff/. It is the test command that CI runs
-(`bash .ci/run`).
+`make layout` draws the core with Magic from layout/aitenna_core.tcl into build/layout.
 
-A whole `bash .ci/run` took 155 s on this 8-core machine (install, netlists, 80 tests and the
-signoff run with its planted fault), against the aim of 30 minutes.
+`make check` builds everything from source (netlists and layout), runs the pytest tests of the
+measurement code, and runs `signoff run` on every configuration in signoff/. It is the test command
+that CI runs (`bash .ci/run`).
+
+CI_TIME_LINE
+
+`make noise-budget` prints the excess noise factor by block at 500 MHz at tt and ss_hot_lowres, on
+the schematic leaves, with the estimated finger gate resistance, and on the extracted core with its
+wiring by net. It runs outside CI.
 
 `make crossings` runs the shortest bench of each block at the crossing corners, once and outside
 CI (doc/crossings.md).
@@ -76,19 +94,21 @@ CI (doc/crossings.md).
 
 ## Tools
 
-You need ngspice, xschem and the SKY130 PDK under $PDK_ROOT (sky130A), GNU make, Python 3 with the
-packages of requirements.txt (numpy, scipy, pytest and, for `make plots`, matplotlib), and the
-project's sign-off tool `signoff`. Only SIGNOFF PASS, the last line of `signoff run`, is signed off.
-SIGNOFF OPEN means that every failure is on the pending list, and is not a sign-off.
+You need ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under $PDK_ROOT (sky130A), GNU
+make, Python 3 with the packages of requirements.txt (numpy, scipy, pytest and, for `make plots`,
+matplotlib), and the project's sign-off tool `signoff`. Only SIGNOFF PASS, the last line of
+`signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list, and is
+not a sign-off.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics aitenna_bias, aitenna_cg, aitenna_cs, aitenna_buffer, and the xschemrc |
-| spice/ | the top level aitenna with the estimated wire loads |
-| benches/ | one ngspice deck a bench, the source and mixer-input fixtures, the leaf composition |
-| measure/ | Python measurements run after the decks (noise figure, IIP3, settling, tone gain) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| xschem/ | leaf schematics aitenna_bias, aitenna_cg, aitenna_cs, aitenna_buffer, the drawn cell's schematic aitenna_core with the leaves' symbols, and the xschemrc |
+| layout/ | the Magic Tcl script that draws aitenna_core |
+| spice/ | the top level aitenna with the estimated wire loads of the routes between the blocks |
+| benches/ | one ngspice deck a bench, the source and mixer-input fixtures, the leaf composition, and the configurations run outside CI (crossings, noise budget) |
+| measure/ | Python measurements run after the decks (noise figure, noise budget, IIP3, settling, tone gain) |
+| signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, bias note, crossing corners, design failures |
+| doc/ | datasheet, design review, layout, bias, crossing corners, design failures |
