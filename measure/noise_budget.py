@@ -38,16 +38,21 @@ PRIMITIVE_NODES = {"m": 4}
 
 # ngspice ASCII raw file
 
-def read_raw(path):
-    """Vectors of the single real plot of an ngspice ASCII raw file, keyed by name."""
-    path = os.fspath(path)
+def _read_lines(path):
+    """Lines of a text file, or a MeasureError that names it."""
     try:
         with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
+            return stream.read().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
+def read_raw(path):
+    """Vectors of the single real plot of an ngspice ASCII raw file, keyed by name."""
+    path = os.fspath(path)
+    lines = _read_lines(path)
     if not any(line.strip() for line in lines):
         raise MeasureError(f"{path}: empty file")
 
@@ -157,13 +162,7 @@ class Scope:
 
 def _statements(path):
     path = os.fspath(path)
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    lines = _read_lines(path)
 
     # Join continuation lines and drop comments
     statements = []
@@ -457,13 +456,7 @@ def table(result):
 def logged_total(path):
     """F - 1 that one run of this script printed into a log."""
     path = os.fspath(path)
-    try:
-        with open(path, encoding="utf-8") as stream:
-            lines = stream.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
+    lines = _read_lines(path)
     found = [line for line in lines if line.startswith("budget_total = ")]
     if len(found) != 1:
         raise MeasureError(f"{path}: {len(found)} lines 'budget_total = ...' where one belongs")
