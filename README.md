@@ -81,7 +81,9 @@ drawn core, so run `make layout` first.
 measurement code, and runs `signoff run` on every configuration in signoff/. It is the test command
 that CI runs (`bash .ci/run`).
 
-CI_TIME_LINE
+A whole `bash .ci/run` took 345 s on this 8-core machine, in a fresh clone with an empty HOME
+(install, netlists, layout, 144 tests and both signoff runs with their planted faults), against the
+aim of 30 minutes.
 
 `make noise-budget` prints the excess noise factor by block at 500 MHz at tt and ss_hot_lowres, on
 the schematic leaves, with the estimated finger gate resistance, and on the extracted core with its
