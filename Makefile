@@ -31,7 +31,7 @@ layout:
 	@test -s build/layout/aitenna_core.gds || { echo "the layout script wrote no GDS"; exit 1; }
 
 # main benches at the typical corner, then the table
-bench: netlist
+bench: netlist layout
 	@for bench in $(MAIN_BENCHES); do \
 	  echo "bench $$bench at tt"; \
 	  signoff sim signoff/aitenna.toml $$bench --corner tt || exit 1; \
@@ -40,14 +40,14 @@ bench: netlist
 	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/aitenna.sim.$$bench/spec/table.md; done
 
 # datasheet curves at tt
-plots: netlist
+plots: netlist layout
 	signoff sim signoff/aitenna.toml ac --corner tt
 	signoff sim signoff/aitenna.toml noise --corner tt
 	$(PYTHON) doc/plot_curves.py
 
 # shortest benches at the crossing corners, outside CI; a miss is printed, not fatal
 CROSSINGS := ff_hot_low ff_hot_high ss_cold_high ff_cold_high tt_high tt_low
-crossings: netlist
+crossings: netlist layout
 	@for corner in $(CROSSINGS); do \
 	  for bench in ac noise bias_loop startup; do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossing.log || echo "missed or failed:"; \
@@ -89,7 +89,7 @@ noise_budget_run = signoff sim benches/$(1).toml noise_budget --corner $$corner 
   grep -e '^|' -e '^no rule' build/signoff/$(1).sim.noise_budget/spec/noise_budget/$$corner/post.log \
   || { cat build/noise_budget/$(1).log; exit 1; };
 
-noise-budget: netlist $(NOISE_BUDGET_LEAVES)
+noise-budget: netlist layout $(NOISE_BUDGET_LEAVES)
 	@test -s build/layout/aitenna_core.mag || { echo "no drawn core in build/layout (make layout)"; exit 1; }
 	@for corner in $(NOISE_BUDGET_CORNERS); do \
 	  echo "noise budget at $$corner, schematic leaves"; \

@@ -71,9 +71,9 @@ row that covers each one.
 
 ## Use
 
-`make` netlists the xschem cells into build/xschem, runs the main benches (ac, noise, power,
-function) at tt with `signoff sim` and prints the results table. The top-level benches need the
-drawn core, so run `make layout` first.
+`make` netlists the xschem cells into build/xschem, draws the core, runs the main benches (ac,
+noise, power, function) at tt with `signoff sim` on the extracted core and prints the results
+table.
 
 `make layout` draws the core with Magic from layout/aitenna_core.tcl into build/layout.
 
