@@ -724,7 +724,8 @@ hbus vb_casc_top [lindex $spine_vb_casc 0] [expr {$casc_x1 + 0.3}]
 hbus vb_casc_bot [lindex $spine_vb_casc 0] [expr {$casc_x1 + 0.3}]
 hbus ncs $bus_x0 $bus_x1
 set load_half [expr {($load_count * 2.85 + ($load_count - 1) * 0.48) / 2.0 + 0.565}]
-hbus ncg_load [expr {$load_xc - $load_half}] [expr {$load_xc + $load_half}]
+# the outp follower's gate strap lands on this bus, so it reaches the follower however long the rows are
+hbus ncg_load [expr {min($load_xc - $load_half, $fx_p - 1.5)}] [expr {max($load_xc + $load_half, $fx_p + 1.5)}]
 hbus vdd [expr {min($load_xc - $load_half, $gx0 - $bh)}] [expr {max($load_xc + $load_half, $hx1 + $bh)}]
 hbus vb_sink [expr {$sink_x0 - 1.0}] [expr {$sink_x1 + 1.0}]
 hbus vss_top [lindex $spine_vss 0] [expr {$sink_x1 + 1.0}]

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, and the last two from the first extracted runs of the drawn core.
+Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, and the last three from the first extracted runs of the drawn core.
 
 ## CG gain 2.4 dB low with the gate on a bare replica
 
@@ -110,3 +110,17 @@ extracted noise figure at ss_hot_lowres were:
 With every wiring resistor of the extracted core set to zero in a copy of the netlist, the figure at
 ss_hot_lowres was 4.64 dB (first drawn core), so the extracted capacitance alone costs about 0.2 dB.
 The noise figure at the 125 C corners is still above 4.8 dB and stands in signoff/pending.
+
+## Function bench empty and slow on the extracted core
+
+On the first extracted core the function bench ran for 8 minutes at tt and then gave no figure,
+because it read ncg and ncs as nets of the top level (`v(xdut.ncg)`), and they are now inside
+the core. It reads `v(xdut.xcore.ncg)` and `v(xdut.xcore.ncs)` now, which the extracted netlist
+keeps under their schematic names. The run time came from the 46,529 wiring resistors and
+ngspice's default sparse solver. With KLU the power bench at tt took 16 s instead of 3 min 23 s,
+with the same 32.1 mW, so the ac, power, function and startup benches select KLU. The noise
+benches keep the default solver, because KLU breaks .noise.
+
+In the dropped attempt with 8-finger units, LVS first failed with ncg in two pieces. The load
+row is centred on the main row, so the longer row moved the ncg load bus away from the outp
+follower's gate strap. The script now extends that bus to the strap, whatever the row lengths.
