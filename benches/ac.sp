@@ -18,7 +18,7 @@ xloadn outn vdd 0 aitenna_mixer_input
 
 .control
 set num_threads=1
-save pin emf outp outn
+save pin emf rfin outp outn xdut.xcore.gcs xdut.xcore.ncg xdut.xcore.ncs
 ac dec 40 100e6 2e9
 
 * gain from the pin and match at the source
@@ -32,6 +32,14 @@ meas ac gain_500_db find gain at=500e6
 meas ac balance_150_db find balance at=150e6
 meas ac balance_500_db find balance at=500e6
 meas ac balance_900_db find balance at=900e6
+
+* coupling divider to the CS gate and the two path gains from rfin
+let divider = db(v(xdut.xcore.gcs) / v(rfin))
+let path_cg = db(v(xdut.xcore.ncg) / v(rfin))
+let path_cs = db(v(xdut.xcore.ncs) / v(rfin))
+meas ac gcs_rfin_500_db find divider at=500e6
+meas ac path_cg_500_db find path_cg at=500e6
+meas ac path_cs_500_db find path_cs at=500e6
 
 * resistance seen at the pin, where S11 is set by Rin
 let zpin = 50 * v(pin) / (v(emf) - v(pin))
