@@ -55,8 +55,9 @@ crossings: netlist layout
 	  done; \
 	done
 
-# excess noise factor by block at 500 MHz, outside CI
+# excess noise factor by block at 500 MHz and 1 GHz, outside CI
 NOISE_BUDGET_CORNERS := tt ss_hot_lowres
+NOISE_BUDGET_SPOTS := 500e6 1e9
 
 # finger gate resistance of all CS and of all CG units, estimated from the drawn units (Core layout, Gate resistance)
 NOISE_BUDGET_RG_CS := 1.7
@@ -83,24 +84,32 @@ $(NOISE_BUDGET_GATE)/%.spice: build/xschem/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
-# simulate one noise-budget configuration at the corner of the loop and print its table
-noise_budget_run = signoff sim benches/$(1).toml noise_budget --corner $$corner > build/noise_budget/$(1).log 2>&1 \
+# form of each configuration, as its table headings name it
+NOISE_BUDGET_FORM_noise_budget := schematic leaves
+NOISE_BUDGET_FORM_noise_budget_gate := schematic leaves with $(NOISE_BUDGET_RG_CS) ohm in series with the CS gates and $(NOISE_BUDGET_RG_CG) ohm with the CG gates
+NOISE_BUDGET_FORM_noise_budget_extracted := whole circuit with the extracted core and its wiring by net
+
+# simulate one noise-budget configuration at the corner of the loop and print a table a frequency, headed by corner, form and frequency
+noise_budget_run = echo "running benches/$(1).toml at $$corner"; \
+  signoff sim benches/$(1).toml noise_budget --corner $$corner > build/noise_budget/$(1).log 2>&1 \
   || { cat build/noise_budget/$(1).log; exit 1; }; \
-  grep -e '^|' -e '^no rule' build/signoff/$(1).sim.noise_budget/spec/noise_budget/$$corner/post.log \
-  || { cat build/noise_budget/$(1).log; exit 1; };
+  sed -n -e 's/^F - 1 by block at /noise budget at '"$$corner"', $(NOISE_BUDGET_FORM_$(1)), /p' -e '/^|/p' -e '/^no rule/p' \
+    build/signoff/$(1).sim.noise_budget/spec/noise_budget/$$corner/post.log > build/noise_budget/$(1).tables; \
+  test "$$(grep -c '^noise budget at ' build/noise_budget/$(1).tables)" = $(words $(NOISE_BUDGET_SPOTS)) \
+  || { cat build/noise_budget/$(1).log; echo "benches/$(1).toml printed no table at some of $(NOISE_BUDGET_SPOTS) Hz"; exit 1; }; \
+  cat build/noise_budget/$(1).tables;
 
 noise-budget: netlist layout $(NOISE_BUDGET_LEAVES)
 	@test -s build/layout/aitenna_core.mag || { echo "no drawn core in build/layout (make layout)"; exit 1; }
 	@for corner in $(NOISE_BUDGET_CORNERS); do \
-	  echo "noise budget at $$corner, schematic leaves"; \
 	  $(call noise_budget_run,noise_budget) \
-	  echo "noise budget at $$corner, schematic leaves with $(NOISE_BUDGET_RG_CS) ohm in series with the CS gates and $(NOISE_BUDGET_RG_CG) ohm with the CG gates"; \
 	  echo "The gate resistances are estimates from the drawn geometry. Their ideal resistors exist only in the simulation copy of the leaf netlists in $(NOISE_BUDGET_GATE)."; \
 	  $(call noise_budget_run,noise_budget_gate) \
-	  $(PYTHON) -m measure.noise_budget --label "gate resistance" --compare \
+	  $(PYTHON) -m measure.noise_budget --label "gate resistance" --spot $(NOISE_BUDGET_SPOTS) --compare \
 	    build/signoff/noise_budget.sim.noise_budget/spec/noise_budget/$$corner/post.log \
-	    build/signoff/noise_budget_gate.sim.noise_budget/spec/noise_budget/$$corner/post.log || exit 1; \
-	  echo "noise budget at $$corner, whole circuit with the extracted core and its wiring by net"; \
+	    build/signoff/noise_budget_gate.sim.noise_budget/spec/noise_budget/$$corner/post.log \
+	    > build/noise_budget/gate_resistance.tables || exit 1; \
+	  sed -e 's/^\(F - 1 with and without .*\) at /\1 at '"$$corner"', /' build/noise_budget/gate_resistance.tables; \
 	  $(call noise_budget_run,noise_budget_extracted) \
 	done
 

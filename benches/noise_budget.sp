@@ -1,4 +1,4 @@
-Aitenna noise budget at 500 MHz on the leaf cells
+Aitenna noise budget at 500 MHz and 1 GHz on the leaf cells
 
 .include benches/leaves.spice
 .include benches/source.spice
@@ -16,8 +16,8 @@ xloadn outn vdd 0 aitenna_mixer_input
 set num_threads=1
 set filetype=ascii
 
-* device noise at the spot frequency, source resistor silent
-noise v(outp, outn) vsource lin 1 500e6 500e6 1
+* device noise at both spot frequencies, source resistor silent
+noise v(outp, outn) vsource lin 2 500e6 1e9 1
 setplot noise1
 
 * write the whole plot as a raw file, because wrdata repeats the scale when given all vectors

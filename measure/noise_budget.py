@@ -116,6 +116,30 @@ def read_raw(path):
     return columns
 
 
+def spot_name(spot):
+    """Suffix of the figures at spot Hz, in MHz with p for the point (500mhz, 1000mhz, 437p5mhz)."""
+    return f"{spot / 1e6:.6f}".rstrip("0").rstrip(".").replace(".", "p") + "mhz"
+
+
+def spot_text(spot):
+    if spot >= 1e9:
+        return f"{spot / 1e9:g} GHz"
+    return f"{spot / 1e6:g} MHz"
+
+
+def check_spots(spots):
+    """Refuse spot frequencies that are not positive or that would print the same figure names."""
+    names = {}
+    for spot in spots:
+        if not math.isfinite(spot) or spot <= 0:
+            raise MeasureError(f"spot frequency {spot} Hz must be positive")
+        name = spot_name(spot)
+        if name in names:
+            raise MeasureError(
+                f"spot frequencies {names[name]:.9g} and {spot:.9g} Hz both name their figures {name}")
+        names[name] = spot
+
+
 def spot_row(columns, spot, path="noise file"):
     """Values of every vector at the point at spot Hz."""
     scale = next(iter(columns))
@@ -453,13 +477,16 @@ def table(result):
 
 # Comparison of two runs
 
-def logged_total(path):
-    """F - 1 that one run of this script printed into a log."""
+def logged_total(path, spot):
+    """F - 1 at spot Hz that one run of this script printed into a log."""
     path = os.fspath(path)
     lines = _read_lines(path)
-    found = [line for line in lines if line.startswith("budget_total = ")]
+    name = f"budget_total_{spot_name(spot)}"
+    found = [line for line in lines if line.startswith(f"{name} = ")]
+    if not found:
+        raise MeasureError(f"{path}: no split at {spot_text(spot)} (no line '{name} = ...')")
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} lines 'budget_total = ...' where one belongs")
+        raise MeasureError(f"{path}: {len(found)} lines '{name} = ...' where one belongs")
     try:
         value = float(found[0].split(" = ", 1)[1])
     except ValueError:
@@ -489,7 +516,8 @@ def parser():
     parser.add_argument("file", nargs="?", help="ASCII raw file of the noise1 plot, with device noise")
     parser.add_argument("--deck", help="deck that was simulated")
     parser.add_argument("--cells", help="netlist of the cells")
-    parser.add_argument("--spot", type=float, default=500e6, help="frequency in Hz")
+    parser.add_argument("--spot", type=float, nargs="+", default=[500e6],
+                        help="one or more frequencies in Hz, each split in its own table")
     parser.add_argument("--rs", type=float, default=50.0, help="source resistance in ohm")
     parser.add_argument("--compare", nargs=2, metavar=("BASE", "CHANGED"),
                         help="logs of two runs of this script, to print their difference instead")
@@ -498,9 +526,13 @@ def parser():
 
 
 def compare(args):
-    base, changed = (logged_total(path) for path in args.compare)
-    for line in comparison(base, changed, args.label):
-        print(line, flush=True)
+    # Read every frequency from both logs before printing, so a log short of one prints nothing
+    totals = [[logged_total(path, spot) for path in args.compare] for spot in args.spot]
+
+    for spot, (base, changed) in zip(args.spot, totals):
+        print(f"F - 1 with and without {args.label} at {spot_text(spot)}", flush=True)
+        for line in comparison(base, changed, args.label):
+            print(line, flush=True)
 
 
 def split(args):
@@ -513,21 +545,25 @@ def split(args):
         raise MeasureError(f"{args.cells}: no cells")
     definitions.update(leaves)
 
-    # Split the noise
-    row = spot_row(read_raw(args.file), args.spot, args.file)
-    result = budget(row, top, definitions, set(leaves), args.rs)
-    progress(f"{args.file}: {sum(result.counts.values())} noisy devices at {args.spot:.6g} Hz")
-    for path, share in sorted(result.unplaced.items()):
-        progress(f"no rule places {path}, counted in other (F - 1 {share:.4g})")
+    # Split the noise at every frequency before printing, so a missing one prints nothing
+    columns = read_raw(args.file)
+    results = [budget(spot_row(columns, spot, args.file), top, definitions, set(leaves), args.rs)
+               for spot in args.spot]
 
-    # Print the table and the figures
-    for line in table(result):
-        print(line, flush=True)
-    for block in BLOCKS:
-        emit(f"budget_{block}", result.parts[block])
-    for wired, share in sorted(result.wiring.items()):
-        emit(f"budget_wiring_{wired}", share)
-    emit("budget_total", result.total)
+    # Print a table and its figures for each frequency
+    for spot, result in zip(args.spot, results):
+        suffix = spot_name(spot)
+        print(f"F - 1 by block at {spot_text(spot)}", flush=True)
+        progress(f"{args.file}: {sum(result.counts.values())} noisy devices at {spot:.6g} Hz")
+        for path, share in sorted(result.unplaced.items()):
+            progress(f"no rule places {path}, counted in other (F - 1 {share:.4g})")
+        for line in table(result):
+            print(line, flush=True)
+        for block in BLOCKS:
+            emit(f"budget_{block}_{suffix}", result.parts[block])
+        for wired, share in sorted(result.wiring.items()):
+            emit(f"budget_wiring_{wired}_{suffix}", share)
+        emit(f"budget_total_{suffix}", result.total)
 
 
 def main(argv=None):
@@ -538,6 +574,7 @@ def main(argv=None):
     if not args.compare and not (args.file and args.deck and args.cells):
         arguments.error("a raw file, --deck and --cells are needed")
     try:
+        check_spots(args.spot)
         if args.compare:
             compare(args)
         else:

@@ -19,10 +19,11 @@ KNOWN = {
 }
 
 
-def run(raw, deck=CASES / "deck.sp", cells=CASES / "cells.spice"):
+def run(raw, deck=CASES / "deck.sp", cells=CASES / "cells.spice", spots=()):
+    spot = ["--spot", *spots] if spots else []
     return subprocess.run(
         [sys.executable, "-m", "measure.noise_budget", str(raw), "--deck", str(deck),
-         "--cells", str(cells)],
+         "--cells", str(cells), *spot],
         cwd=ROOT, capture_output=True, text=True)
 
 
@@ -44,8 +45,9 @@ def test_known_split():
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     for block, value in KNOWN.items():
-        assert found[f"budget_{block}"] == pytest.approx(value, abs=1e-4), block
+        assert found[f"budget_{block}_500mhz"] == pytest.approx(value, abs=1e-4), block
     assert "| CS | 3 | 0.600 | 43.5% |" in result.stdout
+    assert result.stdout.startswith("F - 1 by block at 500 MHz\n")
 
 
 def test_unplaced_device_is_named():
@@ -141,6 +143,98 @@ def test_spot_must_be_in_the_file():
         noise_budget.spot_row(columns, 750e6)
 
 
+# Two spot frequencies in one file
+
+# Split written into the two-spot case: the 500 MHz point of budget_raw.txt, and a 1 GHz point
+# rescaled by block with the power gain lowered from 16 to 9
+KNOWN_1G = {
+    "cs": 0.72, "r_cg": 0.22, "sink": 0.30, "buffers": 0.26,
+    "r_cs": 0.10, "cg": 0.09, "other": 0.06, "total": 1.75,
+}
+
+
+def tables(text):
+    """Table rows of each heading, keyed by the heading."""
+    found = {}
+    heading = None
+    for line in text.splitlines():
+        if line.startswith("F - 1 "):
+            heading = line
+            found[heading] = []
+        elif line.startswith("|"):
+            found[heading].append(line)
+    return found
+
+
+@pytest.mark.parametrize("spots", [("500e6", "1e9"), ("1e9", "500e6")])
+def test_two_spots_are_split_apart(spots):
+    result = run(CASES / "two_spots_raw.txt", spots=spots)
+
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    for block in KNOWN:
+        assert found[f"budget_{block}_500mhz"] == pytest.approx(KNOWN[block], abs=1e-4), block
+        assert found[f"budget_{block}_1000mhz"] == pytest.approx(KNOWN_1G[block], abs=1e-4), block
+    split = tables(result.stdout)
+    assert "| CS | 3 | 0.600 | 43.5% |" in split["F - 1 by block at 500 MHz"]
+    assert "| CS | 3 | 0.720 | 41.1% |" in split["F - 1 by block at 1 GHz"]
+    assert "| total | 28 | 1.750 | 100% |" in split["F - 1 by block at 1 GHz"]
+
+
+@pytest.mark.parametrize("spots, first, second", [
+    (("500e6", "1e9"), "500mhz", "1000mhz"),
+    (("1e9", "500e6"), "1000mhz", "500mhz"),
+])
+def test_two_spots_print_in_the_order_asked(spots, first, second):
+    result = run(CASES / "two_spots_raw.txt", spots=spots)
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    headings = [line for line in lines if line.startswith("F - 1 by block at ")]
+    assert headings == [f"F - 1 by block at {noise_budget.spot_text(float(spot))}" for spot in spots]
+    assert lines[0] == headings[0]
+
+    # Check that each heading is followed by its own figures only
+    middle = lines.index(headings[1])
+    before = [line.split(" = ")[0] for line in lines[:middle] if " = " in line]
+    after = [line.split(" = ")[0] for line in lines[middle:] if " = " in line]
+    assert len(before) == len(after) == 10
+    assert all(name.endswith(f"_{first}") for name in before)
+    assert all(name.endswith(f"_{second}") for name in after)
+
+
+def test_spot_absent_from_two_spots_fails():
+    result = run(CASES / "two_spots_raw.txt", spots=("500e6", "750e6"))
+
+    assert result.returncode == 1
+    assert "no point at 7.5e+08 Hz" in result.stderr
+    assert "budget_" not in result.stdout
+    assert "|" not in result.stdout
+
+
+@pytest.mark.parametrize("spots, message", [
+    (("500e6", "500e6"), "both name their figures 500mhz"),
+    (("500e6", "0"), "must be positive"),
+])
+def test_spots_that_cannot_be_named_fail(spots, message):
+    result = run(CASES / "two_spots_raw.txt", spots=spots)
+
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert "budget_" not in result.stdout
+
+
+@pytest.mark.parametrize("spot, name, text", [
+    (500e6, "500mhz", "500 MHz"),
+    (1e9, "1000mhz", "1 GHz"),
+    (437.5e6, "437p5mhz", "437.5 MHz"),
+    (150e6, "150mhz", "150 MHz"),
+])
+def test_spot_names(spot, name, text):
+    assert noise_budget.spot_name(spot) == name
+    assert noise_budget.spot_text(spot) == text
+
+
 def test_device_below_a_leaf_subcircuit_is_named(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text((CASES / "cells.spice").read_text().replace(
@@ -189,11 +283,11 @@ def test_extracted_split():
     assert result.returncode == 0, result.stderr
     found = figures(result.stdout)
     for block, value in EXTRACTED.items():
-        assert found[f"budget_{block}"] == pytest.approx(value, abs=1e-6), block
+        assert found[f"budget_{block}_500mhz"] == pytest.approx(value, abs=1e-6), block
     for wired, value in WIRED.items():
-        assert found[f"budget_wiring_{wired}"] == pytest.approx(value, abs=1e-6), wired
+        assert found[f"budget_wiring_{wired}_500mhz"] == pytest.approx(value, abs=1e-6), wired
     assert not {name for name in found if name.startswith("budget_wiring_")} - {
-        f"budget_wiring_{wired}" for wired in WIRED}
+        f"budget_wiring_{wired}_500mhz" for wired in WIRED} - {"budget_wiring_500mhz"}
     assert "| CS | 2 | 0.500 | 39.7% |" in result.stdout
     assert "| wiring | 7 | 0.074 | 5.9% |" in result.stdout
     assert "| wiring of gcs | 2 | 0.030 | 2.4% |" in result.stdout
@@ -348,16 +442,20 @@ def test_ideal_resistor_off_the_gate_nets_is_named(tmp_path):
 
 # Difference of two runs
 
+def run_compare(base, changed, spots=("500e6", "1e9")):
+    return subprocess.run(
+        [sys.executable, "-m", "measure.noise_budget", "--compare", str(base), str(changed),
+         "--label", "gate resistance", "--spot", *spots],
+        cwd=ROOT, capture_output=True, text=True)
+
+
 def test_difference_of_two_runs(tmp_path):
     base = tmp_path / "base.log"
     changed = tmp_path / "changed.log"
-    base.write_text("| total | 149 | 1.078 | 100% |\nbudget_cs = 0.4\nbudget_total = 1.0\n")
-    changed.write_text("budget_total = 1.1\n")
+    base.write_text("| total | 149 | 1.078 | 100% |\nbudget_cs_500mhz = 0.4\nbudget_total_500mhz = 1.0\n")
+    changed.write_text("budget_total_500mhz = 1.1\n")
 
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.noise_budget", "--compare", str(base), str(changed),
-         "--label", "gate resistance"],
-        cwd=ROOT, capture_output=True, text=True)
+    result = run_compare(base, changed, spots=("500e6",))
 
     assert result.returncode == 0, result.stderr
     assert "| without gate resistance | 1.000 | 3.010 dB |" in result.stdout
@@ -365,16 +463,67 @@ def test_difference_of_two_runs(tmp_path):
     assert "| gate resistance | +0.100 | +0.212 dB |" in result.stdout
 
 
+def test_difference_at_each_spot(tmp_path):
+    base = tmp_path / "base.log"
+    changed = tmp_path / "changed.log"
+    base.write_text("budget_total_500mhz = 1.0\nbudget_total_1000mhz = 1.5\n")
+    changed.write_text("budget_total_1000mhz = 1.8\nbudget_total_500mhz = 1.1\n")
+
+    result = run_compare(base, changed)
+
+    assert result.returncode == 0, result.stderr
+    split = tables(result.stdout)
+    assert list(split) == ["F - 1 with and without gate resistance at 500 MHz",
+                           "F - 1 with and without gate resistance at 1 GHz"]
+    low, high = split.values()
+    assert "| without gate resistance | 1.000 | 3.010 dB |" in low
+    assert "| gate resistance | +0.100 | +0.212 dB |" in low
+    assert "| without gate resistance | 1.500 | 3.979 dB |" in high
+    assert "| with gate resistance | 1.800 | 4.472 dB |" in high
+    assert "| gate resistance | +0.300 | +0.492 dB |" in high
+
+
+def test_difference_of_two_split_runs(tmp_path):
+    base = tmp_path / "base.log"
+    changed = tmp_path / "changed.log"
+    base.write_text(run(CASES / "budget_raw.txt", spots=("500e6", "1e9")).stdout)
+    changed.write_text(run(CASES / "two_spots_raw.txt", spots=("1e9", "500e6")).stdout)
+
+    result = run_compare(base, changed)
+
+    # Check the 1 GHz point of budget_raw.txt, each density twice its 500 MHz value, so F - 1 = 4 x 1.38
+    assert result.returncode == 0, result.stderr
+    low, high = tables(result.stdout).values()
+    assert "| gate resistance | +0.000 | +0.000 dB |" in low
+    assert "| without gate resistance | 5.520 | 8.142 dB |" in high
+    assert "| with gate resistance | 1.750 | 4.393 dB |" in high
+
+
+def test_log_without_a_spot_fails(tmp_path):
+    base = tmp_path / "base.log"
+    changed = tmp_path / "changed.log"
+    base.write_text("budget_total_500mhz = 1.0\nbudget_total_1000mhz = 1.5\n")
+    changed.write_text("budget_total_500mhz = 1.1\n")
+
+    result = run_compare(base, changed)
+
+    assert result.returncode == 1
+    assert f"{changed}: no split at 1 GHz (no line 'budget_total_1000mhz = ...')" in result.stderr
+    assert "|" not in result.stdout
+    assert "F - 1" not in result.stdout
+
+
 @pytest.mark.parametrize("text, message", [
-    ("budget_cs = 0.4\n", "0 lines 'budget_total = ...'"),
-    ("budget_total = 1.0\nbudget_total = 1.0\n", "2 lines 'budget_total = ...'"),
-    ("budget_total = one\n", "holds no number"),
-    ("budget_total = nan\n", "not a positive number"),
+    ("budget_cs_500mhz = 0.4\n", "no split at 500 MHz"),
+    ("budget_total = 1.0\n", "no split at 500 MHz"),
+    ("budget_total_500mhz = 1.0\nbudget_total_500mhz = 1.0\n", "2 lines 'budget_total_500mhz = ...'"),
+    ("budget_total_500mhz = one\n", "holds no number"),
+    ("budget_total_500mhz = nan\n", "not a positive number"),
 ])
 def test_garbled_log_fails(tmp_path, text, message):
     base = tmp_path / "base.log"
     changed = tmp_path / "changed.log"
-    base.write_text("budget_total = 1.0\n")
+    base.write_text("budget_total_500mhz = 1.0\n")
     changed.write_text(text)
 
     result = subprocess.run(
@@ -388,6 +537,6 @@ def test_garbled_log_fails(tmp_path, text, message):
 
 def test_missing_log_fails(tmp_path):
     base = tmp_path / "base.log"
-    base.write_text("budget_total = 1.0\n")
+    base.write_text("budget_total_500mhz = 1.0\n")
 
     assert noise_budget.main(["--compare", str(base), str(tmp_path / "absent.log")]) == 1

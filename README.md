@@ -85,9 +85,10 @@ A whole `bash .ci/run` took 346 s on this 8-core machine, in a fresh clone with 
 (install, netlists, layout, 144 tests and both signoff runs with their planted faults), against the
 aim of 30 minutes.
 
-`make noise-budget` prints the excess noise factor by block at 500 MHz at tt and ss_hot_lowres, on
-the schematic leaves, with the estimated finger gate resistance, and on the extracted core with its
-wiring by net. It runs outside CI.
+`make noise-budget` prints the excess noise factor by block at 500 MHz and at 1 GHz, the top of the
+band, at tt and ss_hot_lowres. It runs the schematic leaves, the same leaves with the estimated
+finger gate resistance, and the extracted core with its wiring by net, and heads each table with its
+corner, form and frequency. It runs outside CI.
 
 `make crossings` runs the shortest bench of each block at the crossing corners, once and outside
 CI (doc/crossings.md).

@@ -96,10 +96,11 @@ noise benches at tt, on the extracted core.
 
 ## Noise budget
 
-`make noise-budget` splits the excess noise factor F - 1 at 500 MHz by block from a .noise run
-with device contributions, at tt and ss_hot_lowres. It runs the schematic leaves, the same leaves
-with the finger gate resistance that the kit's models leave out, and the whole circuit with the
-extracted core, where the wiring resistance of each net is its own term.
+`make noise-budget` splits the excess noise factor F - 1 at 500 MHz and at 1 GHz by block from a
+.noise run with device contributions, at tt and ss_hot_lowres. It runs the schematic leaves, the
+same leaves with the finger gate resistance that the kit's models leave out, and the whole circuit
+with the extracted core, where the wiring resistance of each net is its own term. The figures below
+are the split at 500 MHz.
 
 | block | tt, schematic | tt, extracted | ss_hot_lowres, schematic | ss_hot_lowres, extracted |
 |---|---|---|---|---|
