@@ -31,7 +31,7 @@ set bsink_nf 16
 set bsink_pitch 9.6
 set cc_side 30.0
 set cc_columns 3
-set rb_l 28.0
+set rb_l 14.0
 set pad_side 6.0
 
 # floorplan in um
@@ -131,7 +131,7 @@ proc deep_nwell {x0 y0 x1 y1} {
     tap_ring [expr {$x0 - 0.03}] [expr {$y0 - 0.03}] [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] n
 }
 
-# tie an m3 bus to the vss plane on m5 with a via3 and via4 stack
+# tie an m3 bus or sheet to m5 with a via3 and via4 stack
 proc plane_tie {x y0 y1 {half 1.7}} {
     rect via3 [expr {$x - $half + 0.1}] [expr {$y0 + 0.2}] [expr {$x + $half - 0.1}] [expr {$y1 - 0.2}]
     rect m4 [expr {$x - $half}] [expr {$y0 + 0.1}] [expr {$x + $half}] [expr {$y1 - 0.1}]
@@ -456,17 +456,30 @@ mos_cell bsink $bsink_w $bsink_l $bsink_nf 1 1 inner [expr {[lindex [lower out] 
     [expr {[lindex [lower vss_bottom] 0] - $bsink_y}] 0 [expr {[lindex $bus(vb_buf_top) 0] + 0.83 - $bsink_y}] \
     [expr {[lindex $bus(vb_buf_bot) 1] - 0.83 - $bsink_y}] {1 1}
 
-# coupling capacitor plate with its bottom-plate contact strip removed
+# upper coupling capacitor plate with its bottom-plate contact strip removed
+load cc_upper
+box values 0 0 0 0
+sky130::sky130_fd_pr__cap_mim_m3_2_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_2_defaults] \
+    [list w $cc_side l $cc_side nx 1 ny 1]]
+box values [expr {$cc_side / 2.0 - 0.945}]um -[expr {$cc_side / 2.0 + 0.5}]um [expr {$cc_side / 2.0 + 2.0}]um [expr {$cc_side / 2.0 + 0.5}]um
+erase
+
+# Lower plate with its top-plate contacts in one strip at the left edge, and the upper plate
+# stacked 0.08 um right of that strip, because Magic keeps via3 that far off the upper MIM.
+# The upper plate thus overhangs the lower one by 0.6 um on the right. The generator draws
+# the upper MIM 1.345 um left of its cell's origin.
 load cc_plate
 box values 0 0 0 0
 sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-    [list w $cc_side l $cc_side nx 1 ny 1]]
+    [list w $cc_side l $cc_side nx 1 ny 1 ccov +1]]
 set cc_x [expr {$cc_side / 2.0 + 0.93}]
 set cc_y [expr {$cc_side / 2.0 + 0.2}]
 box values [expr {$cc_side / 2.0 - 0.5}]um -${cc_y}um [expr {$cc_x + 0.1}]um ${cc_y}um
 erase m4
 erase via3
 rect m3 -$cc_x -$cc_y $cc_x $cc_y
+set cc_upper_x -0.13
+place cc_upper [expr {$cc_upper_x + 1.345}] 0
 
 load pad_cap
 box values 0 0 0 0
@@ -651,8 +664,27 @@ for {set i 0} {$i < $cc_plates} {incr i} {
 set cc_x1 [expr {$cc_x0 + ($cc_columns - 1) * $cc_pitch_x + 2 * $cc_x}]
 set cc_top [expr {$cc_gap / 2.0 + 2 * $cc_y}]
 
-# bottom plates joined into one gcs sheet that the gcs buses run into
-rect m3 $cc_x0 -$cc_top $cc_x1 $cc_top
+# bottom plates joined into one gcs sheet that the gcs buses and the upper-plate ties run into
+set tie_gap 1.34
+set tie_h 1.6
+set sheet_top [expr {$cc_top - 0.2 + $tie_gap + $tie_h + 0.12}]
+rect m3 $cc_x0 -$sheet_top $cc_x1 $sheet_top
+
+# Tie each upper top plate down to the sheet beyond the outer edge of its row, clear of rfin.
+# Magic keeps m4 of another net 1.34 um off the upper MIM.
+set tie_half [expr {$cc_side / 2.0 - 1.0}]
+foreach plate $plates {
+    lassign $plate x y
+    set side [expr {$y > 0 ? 1 : -1}]
+    set xc [expr {$x + $cc_upper_x}]
+    set edge [expr {$y + $side * $cc_side / 2.0}]
+    set near [expr {$edge + $side * ($tie_gap - 0.1)}]
+    set far [expr {$edge + $side * ($tie_gap + $tie_h + 0.1)}]
+    plane_tie $xc [expr {min($near, $far)}] [expr {max($near, $far)}] $tie_half
+    set near [expr {$edge - $side * 1.0}]
+    set far [expr {$edge + $side * ($tie_gap + $tie_h + 0.12)}]
+    rect m5 [expr {$xc - $tie_half - 0.12}] [expr {min($near, $far)}] [expr {$xc + $tie_half + 0.12}] [expr {max($near, $far)}]
+}
 
 # top plates joined on m4 across both gaps, fed from the rfin bus
 set top_x0 [expr {-$cc_side / 2.0 - 0.535}]
@@ -667,9 +699,12 @@ foreach plate $plates {
         rect m4 [expr {$x - 5.0}] [expr {-$y + $top_y - 1.0}] [expr {$x + 5.0}] [expr {$y - $top_y + 1.0}]
     }
 }
+# Feed rfin into the first plate along the upper half of its contact strip. Magic's resistance
+# extraction runs the current along the strip at the contact's resistance, 35 ohm from a feed
+# only as wide as the bus.
 lassign [lindex $plates 0] x y
 lassign $bus(rfin) r0 r1
-rect m4 [expr {$bus_x1 - 3.0}] $r0 [expr {$x + $top_x0 + 1.0}] $r1
+rect m4 [expr {$bus_x1 - 3.0}] $r0 [expr {$x + $top_x0 + 1.0}] [expr {$y + $cc_side / 2.0}]
 
 # R_B from the gcs sheet up to vb_cs, right of the coupling capacitor
 set rb_pad [expr {($rb_l - 0.16) / 2.0 + 1.1}]

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {Cascoded common-source stage} 0 -800 0 0 0.5 0.5 {}
-T {C_C: 6 plates of 30 x 30 um MIM, about 11 pF, bottom plate on gcs; with R_B the path corner is near 0.6 MHz} 0 -740 0 0 0.25 0.25 {}
-T {R_B: 25 kohm from the replica, 0.28 us with C_C, so the enable settles in well under 5 us} 0 -710 0 0 0.25 0.25 {}
+T {C_C: 6 plates of 30 x 30 um MIM (m3) with a 30 x 30 um MIM (m4) stacked over each, about 22 pF, both outer plates on gcs; the divider against about 1.2 pF at gcs loses about 0.5 dB, and with R_B the path corner is near 0.5 MHz} 0 -740 0 0 0.25 0.25 {}
+T {R_B: about 15 kohm (L = 14 um) from the replica, 0.33 us with C_C, so the enable settles in well under 5 us} 0 -710 0 0 0.25 0.25 {}
 T {M_CS: 36 units at about 225 uA; the CS channel noise term goes as 1/gm_CS, so the count is set by the noise figure at 125 C within the power row} 0 -680 0 0 0.25 0.25 {}
 T {M_CASC: 12 units, one third of the M_CS count, so the replica's 6 over 2 units match its density} 0 -650 0 0 0.25 0.25 {}
 T {R_CS: 25 load units (L = 10 um) in parallel, about 51 ohm, set against R_CG from the 900 MHz imbalance at ss_hot} 0 -620 0 0 0.25 0.25 {}
@@ -36,7 +36,25 @@ C {lab_pin.sym} -160 -170 0 0 {name=l10 lab=gcs}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -100 -200 0 0 {name=C6 W=30 L=30 MF=1 model=cap_mim_m3_1}
 C {lab_pin.sym} -100 -230 0 0 {name=l11 lab=in}
 C {lab_pin.sym} -100 -170 0 0 {name=l12 lab=gcs}
-C {sky130_fd_pr/res_high_po_0p35.sym} -400 0 0 0 {name=R1 L=28 model=res_high_po_0p35}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -400 -100 0 0 {name=C8 W=30 L=30 MF=1 model=cap_mim_m3_2}
+C {lab_pin.sym} -400 -130 0 0 {name=l285 lab=gcs}
+C {lab_pin.sym} -400 -70 0 0 {name=l286 lab=in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -340 -100 0 0 {name=C9 W=30 L=30 MF=1 model=cap_mim_m3_2}
+C {lab_pin.sym} -340 -130 0 0 {name=l287 lab=gcs}
+C {lab_pin.sym} -340 -70 0 0 {name=l288 lab=in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -280 -100 0 0 {name=C10 W=30 L=30 MF=1 model=cap_mim_m3_2}
+C {lab_pin.sym} -280 -130 0 0 {name=l289 lab=gcs}
+C {lab_pin.sym} -280 -70 0 0 {name=l290 lab=in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -220 -100 0 0 {name=C11 W=30 L=30 MF=1 model=cap_mim_m3_2}
+C {lab_pin.sym} -220 -130 0 0 {name=l291 lab=gcs}
+C {lab_pin.sym} -220 -70 0 0 {name=l292 lab=in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -160 -100 0 0 {name=C12 W=30 L=30 MF=1 model=cap_mim_m3_2}
+C {lab_pin.sym} -160 -130 0 0 {name=l293 lab=gcs}
+C {lab_pin.sym} -160 -70 0 0 {name=l294 lab=in}
+C {sky130_fd_pr/cap_mim_m3_2.sym} -100 -100 0 0 {name=C13 W=30 L=30 MF=1 model=cap_mim_m3_2}
+C {lab_pin.sym} -100 -130 0 0 {name=l295 lab=gcs}
+C {lab_pin.sym} -100 -70 0 0 {name=l296 lab=in}
+C {sky130_fd_pr/res_high_po_0p35.sym} -400 0 0 0 {name=R1 L=14 model=res_high_po_0p35}
 C {lab_pin.sym} -400 -30 0 0 {name=l13 lab=vb_cs}
 C {lab_pin.sym} -400 30 0 0 {name=l14 lab=gcs}
 C {lab_pin.sym} -420 0 0 0 {name=l15 lab=vss}

@@ -4,7 +4,7 @@ The core `aitenna_core` is one drawn cell that holds the CG stage with its sink,
 
 ![Core layout](aitenna_core.png)
 
-The picture shows the metal up to m4, and the m5 `vss` plane in outline only.
+The picture shows the metal up to m4, and m5 (the `vss` plane and the upper plates of C_C) in outline only.
 
 ## Floorplan
 
@@ -20,7 +20,9 @@ The transistor and resistor rows fill the left of the cell, and C_C sits right b
 
 Every transistor strip has an m2 riser, and a via2 where the riser crosses its own bus decides the net, so every active unit of a row is the same cell. Each strip is tied to its riser by a short via1 at the riser's end, because a via along the whole strip extracts as a mesh of resistors and lowers the strip's resistance by only a few percent.
 
-The `gcs` buses lie nearest the main row, over its tap ring, and run on m4. The CS gate stubs are therefore short and run beside no source or drain riser, and the risers that cross the buses couple less to them than on m3. At the end of the row both buses step down to m3 and run into the bottom plates of C_C. The six plates stand in two rows of three, one row on each side of the `gcs` buses, and their bottom plates form one m3 sheet. Their top plates are joined on m4 and fed from the `rfin` bus. R_B stands along the right edge of C_C, from the sheet up to `vb_cs`. The CG units reach `vg_cg` and `rfin` through m2 extensions drawn in the top cell, so no CS riser runs under `rfin`.
+The `gcs` buses lie nearest the main row, over its tap ring, and run on m4. The CS gate stubs are therefore short and run beside no source or drain riser, and the risers that cross the buses couple less to them than on m3. At the end of the row both buses step down to m3 and run into the bottom plates of C_C. The CG units reach `vg_cg` and `rfin` through m2 extensions drawn in the top cell, so no CS riser runs under `rfin`.
+
+C_C is six stacked pairs of MIM capacitors in two rows of three, one row on each side of the `gcs` buses. Each pair is a 30 x 30 um cap_mim_m3_1 with a 30 x 30 um cap_mim_m3_2 over it. The middle plate on m4 carries `rfin`, and the outer plates on m3 and m5 carry `gcs`. The m3 plates form one sheet, and the m4 plates are joined across the gaps and fed from the `rfin` bus. Magic keeps via3 0.08 um off the upper MIM, so the top-plate contacts of the lower MIM lie in one strip along its left edge, and the upper MIM starts 0.08 um to the right of that strip. The upper MIM therefore overhangs the lower one by 0.6 um on the right. The m5 plate of each upper MIM runs out past the outer edge of its row onto a via4, m4 and via3 stack that ties it to the m3 sheet. That m4 is kept 1.34 um off the upper MIM, as Magic requires for m4 of another net. The `rfin` feed covers the upper half of the first plate's contact strip, because Magic's resistance extraction carries the current along the strip at the contact's resistance and gave 35 ohm in series with C_C from a feed only as wide as the bus. R_B (L = 14 um) stands along the right edge of C_C, from the sheet up to `vb_cs`.
 
 Every gate finger of the CG, CS, cascode, follower and buffer-sink units is contacted at both ends, and the CG sink at one end. The kit's generator alternates the contacts of fingers at L = 0.15 um, so the script asks for both and joins the heads with poly, li and m1 bars. The m1 bar spreads the gate current along the unit, so one to three stubs a bar feed it. A CS or CG unit has one stub on each bar, the bottom one at the end strip, beside a single drain riser. The follower gate buses lie over the follower's own rings, and the `ncg` and `ncs` straps on m4 join the buses above and below each follower.
 
