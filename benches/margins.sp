@@ -25,9 +25,8 @@ set numdgt=12
 * units of each group
 set cg_units = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 )
 set sink_cg_units = ( xm9 xm10 xm11 xm12 xm13 xm14 )
-set cs_units = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18
-+ xm19 xm20 xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xm34 xm35 xm36 )
-set casc_units = ( xm37 xm38 xm39 xm40 xm41 xm42 xm43 xm44 xm45 xm46 xm47 xm48 )
+set cs_units = ( xm1 xm2 xm3 xm4 xm5 xm6 xm7 xm8 xm9 xm10 xm11 xm12 xm13 xm14 xm15 xm16 xm17 xm18 xm19 xm20 xm21 xm22 xm23 xm24 xm25 xm26 xm27 xm28 xm29 xm30 xm31 xm32 xm33 xm34 )
+set casc_units = ( xm35 xm36 xm37 xm38 xm39 xm40 xm41 xm42 xm43 xm44 xm45 xm46 xm47 xm48 xm49 xm50 xm51 )
 set buffers = ( xbufp xbufn )
 set buffer_follower = xm1
 set buffer_sink_units = ( xm2 xm3 xm4 xm5 )
@@ -56,6 +55,7 @@ let gate_net = v(xdut.vg_cg)
 let drain_net = v(xdut.ncg)
 let margin_cg_v = 10
 let current_cg = 0
+let units_cg = 0
 foreach unit $cg_units
   set device = @m.xdut.xcg.{$unit}.msky130_fd_pr__nfet_01v8_lvt
   let vds = 1e9
@@ -71,6 +71,7 @@ foreach unit $cg_units
     quit 1
   end
   let current_cg = current_cg + abs({$device}[id])
+  let units_cg = units_cg + 1
   let margin = vds - {$device}[vdsat]
   if margin < margin_cg_v
     let margin_cg_v = margin
@@ -116,6 +117,7 @@ let gate_net = v(xdut.gcs)
 let drain_net = v(xdut.xcs.nx)
 let margin_cs_v = 10
 let current_cs = 0
+let units_cs = 0
 foreach unit $cs_units
   set device = @m.xdut.xcs.{$unit}.msky130_fd_pr__nfet_01v8_lvt
   let vds = 1e9
@@ -131,6 +133,7 @@ foreach unit $cs_units
     quit 1
   end
   let current_cs = current_cs + abs({$device}[id])
+  let units_cs = units_cs + 1
   let margin = vds - {$device}[vdsat]
   if margin < margin_cs_v
     let margin_cs_v = margin
@@ -245,7 +248,15 @@ foreach load xloadp xloadn
   end
 end
 
+* current per CG and per CS unit, which the two stages share so that they track over the corners
+let cg_unit_ua = 1e6 * current_cg / units_cg
+let cs_unit_ua = 1e6 * current_cs / units_cs
+let unit_current_ratio = cs_unit_ua / cg_unit_ua
+
 * figures, once every check has passed
+echo "cg_unit_ua = $&cg_unit_ua"
+echo "cs_unit_ua = $&cs_unit_ua"
+echo "unit_current_ratio = $&unit_current_ratio"
 echo "headroom_cg_v = $&headroom_cg_v"
 echo "margin_sink_cg_v = $&margin_sink_cg_v"
 echo "margin_buffer_sink_v = $&margin_buffer_sink_v"

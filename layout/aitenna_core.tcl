@@ -2,10 +2,10 @@
 
 # unit counts
 set cg_units 8
-set cs_units 36
-set casc_units 12
-set rcg_units 5
-set rcs_units 25
+set cs_units 34
+set casc_units 17
+set rcg_units 6
+set rcs_units 26
 set sink_units 6
 set buffer_sink_units 4
 set cc_plates 6
@@ -15,24 +15,26 @@ set unit_w 4.0
 set unit_l 0.15
 set unit_nf 4
 set unit_pitch 2.6
-set load_l 10.0
+set load_l 12.0
 set res_pitch 3.33
 set sink_w 5.0
-set sink_l 0.5
+set sink_l 0.25
 set sink_nf 8
-set sink_res_l 8.88
+set sink_res_l 10.2
 set sink_pitch 8.6
 set follower_w 5.0
 set follower_l 0.15
-set follower_nf 40
+set follower_nf 72
 set bsink_w 5.0
-set bsink_l 0.25
+set bsink_l 0.45
 set bsink_nf 16
-set bsink_pitch 9.6
 set cc_side 30.0
 set cc_columns 3
 set rb_l 14.0
 set pad_side 6.0
+
+# buffer-sink pitch from the finger pitch that the generator draws, with 0.96 um between units
+set bsink_pitch [expr {$bsink_nf * (2 * ceil(max($bsink_l, 0.185) / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29) + 0.96}]
 
 # floorplan in um
 set row_x0 14.0
@@ -651,7 +653,8 @@ lassign $buffer_x(p) gx0 gx1 fx_p
 lassign $buffer_x(n) hx0 hx1 fx_n
 
 # coupling capacitor right of the main row, in two rows around the gcs buses
-set cc_x0 [expr {$bus_x1 + 1.5}]
+set load_half [expr {($load_count * 2.85 + ($load_count - 1) * 0.48) / 2.0 + 0.565}]
+set cc_x0 [expr {max($bus_x1, $load_xc + $load_half, $hx1 + $bh) + 1.5}]
 set cc_pitch_x [expr {2 * $cc_x + 1.2}]
 set cc_gap 2.0
 set plates {}
@@ -758,7 +761,6 @@ hbus nx $bus_x0 $bus_x1
 hbus vb_casc_top [lindex $spine_vb_casc 0] [expr {$casc_x1 + 0.3}]
 hbus vb_casc_bot [lindex $spine_vb_casc 0] [expr {$casc_x1 + 0.3}]
 hbus ncs $bus_x0 $bus_x1
-set load_half [expr {($load_count * 2.85 + ($load_count - 1) * 0.48) / 2.0 + 0.565}]
 # the outp follower's gate strap lands on this bus, so it reaches the follower however long the rows are
 hbus ncg_load [expr {min($load_xc - $load_half, $fx_p - 1.5)}] [expr {max($load_xc + $load_half, $fx_p + 1.5)}]
 hbus vdd [expr {min($load_xc - $load_half, $gx0 - $bh)}] [expr {max($load_xc + $load_half, $hx1 + $bh)}]

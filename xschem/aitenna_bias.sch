@@ -127,7 +127,7 @@ C {sky130_fd_pr/res_high_po_2p85.sym} -540 -130 0 0 {name=RS L=14 model=res_high
 C {lab_pin.sym} -540 -160 0 0 {name=l53 lab=ns}
 C {lab_pin.sym} -540 -100 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} -560 -130 0 0 {name=l55 lab=vss}
-T {pg carries the gates of 104 mirror fingers, about 15 pF, so the core pole sits near 5 MHz, far below the zero of the MN2 source capacitance} -700 -70 0 0 0.25 0.25 {}
+T {pg carries the gates of 90 mirror fingers, about 13 pF, so the core pole sits far below the zero of the MN2 source capacitance} -700 -70 0 0 0.25 0.25 {}
 T {Start-up: MSP is a weak pull-up, MSN releases it once ng rises, MSI pulls pg down while su is high} -700 0 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} -680 80 0 0 {name=MSP L=10 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -161,7 +161,7 @@ C {lab_pin.sym} -420 150 0 0 {name=l68 lab=su}
 C {lab_pin.sym} -460 180 0 0 {name=l69 lab=enb}
 C {lab_pin.sym} -420 210 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} -420 180 0 0 {name=l71 lab=vss}
-T {vg_cg: 188 uA (45 fingers on pl) into a CG unit on R_x (L = 23.98 um, 2.2 kohm), the CG unit current, so rfin follows the R_x drop; then 10 kohm and 10 pF} 0 -900 0 0 0.25 0.25 {}
+T {vg_cg: 188 uA (45 fingers on pl) into a CG unit on R_x (L = 23.98 um, 2.9 kohm), the CG unit current, so rfin follows the R_x drop; then 10 kohm and 10 pF} 0 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -800 0 0 {name=MPG L=1 W=900 nf=45 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -189,7 +189,7 @@ C {lab_pin.sym} 220 -680 0 0 {name=l91 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -680 0 0 {name=CFG model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
 C {lab_pin.sym} 340 -710 0 0 {name=l92 lab=vg_cg}
 C {lab_pin.sym} 340 -650 0 0 {name=l93 lab=vss}
-T {vb_sink: 250 uA (10 fingers) into one degenerated sink unit (8.88 um resistor), 1:6 to the CG sink} 500 -900 0 0 0.25 0.25 {}
+T {vb_sink: 250 uA (10 fingers) into one degenerated sink unit (10.2 um resistor), 1:6 to the CG sink} 500 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -800 0 0 {name=MPK L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,7 +198,7 @@ C {lab_pin.sym} 540 -770 0 0 {name=l94 lab=nsk}
 C {lab_pin.sym} 500 -800 0 0 {name=l95 lab=pg}
 C {lab_pin.sym} 540 -830 0 0 {name=l96 lab=vdd}
 C {lab_pin.sym} 540 -800 0 0 {name=l97 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -680 0 0 {name=MRK L=0.5 W=40 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 -680 0 0 {name=MRK L=0.25 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 540 -710 0 0 {name=l98 lab=nsk}
 C {lab_pin.sym} 500 -680 0 0 {name=l99 lab=nsk}
 C {lab_pin.sym} 540 -650 0 0 {name=l100 lab=nks}
 C {lab_pin.sym} 540 -680 0 0 {name=l101 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 540 -580 0 0 {name=RK L=8.88 model=res_high_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_2p85.sym} 540 -580 0 0 {name=RK L=10.2 model=res_high_po_2p85 spiceprefix=X mult=1}
 C {lab_pin.sym} 540 -610 0 0 {name=l102 lab=nks}
 C {lab_pin.sym} 540 -550 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 520 -580 0 0 {name=l104 lab=vss}
@@ -217,8 +217,8 @@ C {lab_pin.sym} 620 -680 0 0 {name=l107 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -680 0 0 {name=CFK model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 740 -710 0 0 {name=l108 lab=vb_sink}
 C {lab_pin.sym} 740 -650 0 0 {name=l109 lab=vss}
-T {vb_buf: 0.5 mA (2 x 10 fingers) into half a buffer-sink unit (40/0.25 um), 1:8 to each buffer} 900 -900 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 920 -800 0 0 {name=MPB1 L=1 W=200 nf=10 mult=1
+T {vb_buf: 0.7 mA (2 x 14 fingers) into half a buffer-sink unit (40/0.45 um), 1:8 to each buffer} 900 -900 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 920 -800 0 0 {name=MPB1 L=1 W=280 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 940 -770 0 0 {name=l110 lab=nbf}
 C {lab_pin.sym} 900 -800 0 0 {name=l111 lab=pg}
 C {lab_pin.sym} 940 -830 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 940 -800 0 0 {name=l113 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MPB2 L=1 W=200 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1040 -800 0 0 {name=MPB2 L=1 W=280 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1060 -770 0 0 {name=l114 lab=nbf}
 C {lab_pin.sym} 1020 -800 0 0 {name=l115 lab=pg}
 C {lab_pin.sym} 1060 -830 0 0 {name=l116 lab=vdd}
 C {lab_pin.sym} 1060 -800 0 0 {name=l117 lab=vdd}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -680 0 0 {name=MRB L=0.25 W=40 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 -680 0 0 {name=MRB L=0.45 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -249,8 +249,8 @@ C {lab_pin.sym} 1020 -680 0 0 {name=l124 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -680 0 0 {name=CFB model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1140 -710 0 0 {name=l125 lab=vb_buf}
 C {lab_pin.sym} 1140 -650 0 0 {name=l126 lab=vss}
-T {vb_cs: 6 x 9 fingers, 225 uA a CS unit; the CS stage balance is set by the R_CS count against R_CG at ss_hot} 0 -330 0 0 0.25 0.25 {}
-T {Replica: 6 CS units under 2 cascode units, the 15:5 ratio of the CS stage, so nmid copies the CS drain} 0 -300 0 0 0.25 0.25 {}
+T {vb_cs: 42 fingers into 6 replica units, about 185 uA a CS unit, the current of a CG unit; the balance is set by the load counts} 0 -330 0 0 0.25 0.25 {}
+T {Replica: 6 CS units under 3 cascode units, the 2:1 ratio of the CS stage, so nmid follows the CS drain} 0 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -230 0 0 {name=MPC1 L=1 W=180 nf=9 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -267,7 +267,7 @@ C {lab_pin.sym} 160 -200 0 0 {name=l131 lab=vb_cs}
 C {lab_pin.sym} 120 -230 0 0 {name=l132 lab=pg}
 C {lab_pin.sym} 160 -260 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 160 -230 0 0 {name=l134 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 260 -230 0 0 {name=MPC3 L=1 W=180 nf=9 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 260 -230 0 0 {name=MPC3 L=1 W=160 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 280 -200 0 0 {name=l135 lab=vb_cs}
 C {lab_pin.sym} 240 -230 0 0 {name=l136 lab=pg}
 C {lab_pin.sym} 280 -260 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 280 -230 0 0 {name=l138 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 380 -230 0 0 {name=MPC4 L=1 W=180 nf=9 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 380 -230 0 0 {name=MPC4 L=1 W=160 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 400 -200 0 0 {name=l139 lab=vb_cs}
 C {lab_pin.sym} 360 -230 0 0 {name=l140 lab=pg}
 C {lab_pin.sym} 400 -260 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 400 -230 0 0 {name=l142 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -230 0 0 {name=MPC5 L=1 W=180 nf=9 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 500 -230 0 0 {name=MPC5 L=1 W=160 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -291,14 +291,6 @@ C {lab_pin.sym} 520 -200 0 0 {name=l143 lab=vb_cs}
 C {lab_pin.sym} 480 -230 0 0 {name=l144 lab=pg}
 C {lab_pin.sym} 520 -260 0 0 {name=l145 lab=vdd}
 C {lab_pin.sym} 520 -230 0 0 {name=l146 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -230 0 0 {name=MPC6 L=1 W=180 nf=9 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 640 -200 0 0 {name=l147 lab=vb_cs}
-C {lab_pin.sym} 600 -230 0 0 {name=l148 lab=pg}
-C {lab_pin.sym} 640 -260 0 0 {name=l149 lab=vdd}
-C {lab_pin.sym} 640 -230 0 0 {name=l150 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 -110 0 0 {name=MRA1 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -315,6 +307,14 @@ C {lab_pin.sym} 160 -140 0 0 {name=l155 lab=vb_cs}
 C {lab_pin.sym} 120 -110 0 0 {name=l156 lab=vb_casc}
 C {lab_pin.sym} 160 -80 0 0 {name=l157 lab=nmid}
 C {lab_pin.sym} 160 -110 0 0 {name=l158 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -110 0 0 {name=MRA3 L=0.15 W=16 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 280 -140 0 0 {name=l206 lab=vb_cs}
+C {lab_pin.sym} 240 -110 0 0 {name=l207 lab=vb_casc}
+C {lab_pin.sym} 280 -80 0 0 {name=l208 lab=nmid}
+C {lab_pin.sym} 280 -110 0 0 {name=l209 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 20 10 0 0 {name=MRC1 L=0.15 W=16 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -366,7 +366,7 @@ C {lab_pin.sym} 640 10 0 0 {name=l182 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -110 0 0 {name=CFC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {lab_pin.sym} 760 -140 0 0 {name=l183 lab=vb_cs}
 C {lab_pin.sym} 760 -80 0 0 {name=l184 lab=vss}
-T {vb_casc: 150 uA (6 fingers) into a cascode diode at the cascode current density on RA} 0 110 0 0 0.25 0.25 {}
+T {vb_casc: 150 uA (6 fingers) into a 3 um cascode diode, about twice the current density of the cascode units, on RA} 0 110 0 0 0.25 0.25 {}
 T {RA drop of about 0.35 V keeps the CS drain at or above Vdsat + 0.1 V} 0 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 220 0 0 {name=MPA L=1 W=120 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

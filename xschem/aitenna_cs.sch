@@ -7,9 +7,9 @@ E {}
 T {Cascoded common-source stage} 0 -800 0 0 0.5 0.5 {}
 T {C_C: 6 plates of 30 x 30 um MIM (m3) with a 30 x 30 um MIM (m4) stacked over each, about 22 pF, both outer plates on gcs; the divider against about 1.2 pF at gcs loses about 0.5 dB, and with R_B the path corner is near 0.5 MHz} 0 -740 0 0 0.25 0.25 {}
 T {R_B: about 15 kohm (L = 14 um) from the replica, 0.33 us with C_C, so the enable settles in well under 5 us} 0 -710 0 0 0.25 0.25 {}
-T {M_CS: 36 units at about 225 uA; the CS channel noise term goes as 1/gm_CS, so the count is set by the noise figure at 125 C within the power row} 0 -680 0 0 0.25 0.25 {}
-T {M_CASC: 12 units, one third of the M_CS count, so the replica's 6 over 2 units match its density} 0 -650 0 0 0.25 0.25 {}
-T {R_CS: 25 load units (L = 10 um) in parallel, about 51 ohm, set against R_CG from the 900 MHz imbalance at ss_hot} 0 -620 0 0 0.25 0.25 {}
+T {M_CS: 34 units at about 185 uA, the current of a CG unit, so both stages track over the corners; the count sets gm_CS, whose channel noise is the largest term at 125 C} 0 -680 0 0 0.25 0.25 {}
+T {M_CASC: 17 units, half the M_CS count, so the replica's 6 over 3 units match its density} 0 -650 0 0 0.25 0.25 {}
+T {R_CS: 26 load units (L = 12 um) in parallel, about 58 ohm, set against R_CG from the 900 MHz imbalance at ss_hot and ss_hot_lowres} 0 -620 0 0 0.25 0.25 {}
 T {C_PAD: evens the ncs time constant against ncg} 0 -590 0 0 0.25 0.25 {}
 C {ipin.sym} -400 -500 0 0 {name=p1 lab=in}
 C {ipin.sym} -400 -460 0 0 {name=p2 lab=vb_cs}
@@ -231,173 +231,192 @@ C {lab_pin.sym} 3320 -30 0 0 {name=l150 lab=nx}
 C {lab_pin.sym} 3280 0 0 0 {name=l151 lab=gcs}
 C {lab_pin.sym} 3320 30 0 0 {name=l152 lab=vss}
 C {lab_pin.sym} 3320 0 0 0 {name=l153 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3400 0 0 0 {name=M35 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 3420 -30 0 0 {name=l154 lab=nx}
-C {lab_pin.sym} 3380 0 0 0 {name=l155 lab=gcs}
-C {lab_pin.sym} 3420 30 0 0 {name=l156 lab=vss}
-C {lab_pin.sym} 3420 0 0 0 {name=l157 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3500 0 0 0 {name=M36 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
-C {lab_pin.sym} 3520 -30 0 0 {name=l158 lab=nx}
-C {lab_pin.sym} 3480 0 0 0 {name=l159 lab=gcs}
-C {lab_pin.sym} 3520 30 0 0 {name=l160 lab=vss}
-C {lab_pin.sym} 3520 0 0 0 {name=l161 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M37 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -200 0 0 {name=M35 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 20 -230 0 0 {name=l162 lab=ncs}
 C {lab_pin.sym} -20 -200 0 0 {name=l163 lab=vb_casc}
 C {lab_pin.sym} 20 -170 0 0 {name=l164 lab=nx}
 C {lab_pin.sym} 20 -200 0 0 {name=l165 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M38 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -200 0 0 {name=M36 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 120 -230 0 0 {name=l166 lab=ncs}
 C {lab_pin.sym} 80 -200 0 0 {name=l167 lab=vb_casc}
 C {lab_pin.sym} 120 -170 0 0 {name=l168 lab=nx}
 C {lab_pin.sym} 120 -200 0 0 {name=l169 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M39 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -200 0 0 {name=M37 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 220 -230 0 0 {name=l170 lab=ncs}
 C {lab_pin.sym} 180 -200 0 0 {name=l171 lab=vb_casc}
 C {lab_pin.sym} 220 -170 0 0 {name=l172 lab=nx}
 C {lab_pin.sym} 220 -200 0 0 {name=l173 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M40 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -200 0 0 {name=M38 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 320 -230 0 0 {name=l174 lab=ncs}
 C {lab_pin.sym} 280 -200 0 0 {name=l175 lab=vb_casc}
 C {lab_pin.sym} 320 -170 0 0 {name=l176 lab=nx}
 C {lab_pin.sym} 320 -200 0 0 {name=l177 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M41 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -200 0 0 {name=M39 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 420 -230 0 0 {name=l178 lab=ncs}
 C {lab_pin.sym} 380 -200 0 0 {name=l179 lab=vb_casc}
 C {lab_pin.sym} 420 -170 0 0 {name=l180 lab=nx}
 C {lab_pin.sym} 420 -200 0 0 {name=l181 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=M42 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 0 {name=M40 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 520 -230 0 0 {name=l182 lab=ncs}
 C {lab_pin.sym} 480 -200 0 0 {name=l183 lab=vb_casc}
 C {lab_pin.sym} 520 -170 0 0 {name=l184 lab=nx}
 C {lab_pin.sym} 520 -200 0 0 {name=l185 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=M43 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -200 0 0 {name=M41 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 620 -230 0 0 {name=l186 lab=ncs}
 C {lab_pin.sym} 580 -200 0 0 {name=l187 lab=vb_casc}
 C {lab_pin.sym} 620 -170 0 0 {name=l188 lab=nx}
 C {lab_pin.sym} 620 -200 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=M44 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -200 0 0 {name=M42 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 720 -230 0 0 {name=l190 lab=ncs}
 C {lab_pin.sym} 680 -200 0 0 {name=l191 lab=vb_casc}
 C {lab_pin.sym} 720 -170 0 0 {name=l192 lab=nx}
 C {lab_pin.sym} 720 -200 0 0 {name=l193 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M45 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=M43 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 820 -230 0 0 {name=l194 lab=ncs}
 C {lab_pin.sym} 780 -200 0 0 {name=l195 lab=vb_casc}
 C {lab_pin.sym} 820 -170 0 0 {name=l196 lab=nx}
 C {lab_pin.sym} 820 -200 0 0 {name=l197 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=M46 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 -200 0 0 {name=M44 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 920 -230 0 0 {name=l198 lab=ncs}
 C {lab_pin.sym} 880 -200 0 0 {name=l199 lab=vb_casc}
 C {lab_pin.sym} 920 -170 0 0 {name=l200 lab=nx}
 C {lab_pin.sym} 920 -200 0 0 {name=l201 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=M47 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -200 0 0 {name=M45 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 1020 -230 0 0 {name=l202 lab=ncs}
 C {lab_pin.sym} 980 -200 0 0 {name=l203 lab=vb_casc}
 C {lab_pin.sym} 1020 -170 0 0 {name=l204 lab=nx}
 C {lab_pin.sym} 1020 -200 0 0 {name=l205 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -200 0 0 {name=M48 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -200 0 0 {name=M46 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
 C {lab_pin.sym} 1120 -230 0 0 {name=l206 lab=ncs}
 C {lab_pin.sym} 1080 -200 0 0 {name=l207 lab=vb_casc}
 C {lab_pin.sym} 1120 -170 0 0 {name=l208 lab=nx}
 C {lab_pin.sym} 1120 -200 0 0 {name=l209 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 0 -400 0 0 {name=R2 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=M47 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1220 -230 0 0 {name=l297 lab=ncs}
+C {lab_pin.sym} 1180 -200 0 0 {name=l298 lab=vb_casc}
+C {lab_pin.sym} 1220 -170 0 0 {name=l299 lab=nx}
+C {lab_pin.sym} 1220 -200 0 0 {name=l300 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 -200 0 0 {name=M48 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1320 -230 0 0 {name=l301 lab=ncs}
+C {lab_pin.sym} 1280 -200 0 0 {name=l302 lab=vb_casc}
+C {lab_pin.sym} 1320 -170 0 0 {name=l303 lab=nx}
+C {lab_pin.sym} 1320 -200 0 0 {name=l304 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 -200 0 0 {name=M49 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1420 -230 0 0 {name=l305 lab=ncs}
+C {lab_pin.sym} 1380 -200 0 0 {name=l306 lab=vb_casc}
+C {lab_pin.sym} 1420 -170 0 0 {name=l307 lab=nx}
+C {lab_pin.sym} 1420 -200 0 0 {name=l308 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -200 0 0 {name=M50 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1520 -230 0 0 {name=l309 lab=ncs}
+C {lab_pin.sym} 1480 -200 0 0 {name=l310 lab=vb_casc}
+C {lab_pin.sym} 1520 -170 0 0 {name=l311 lab=nx}
+C {lab_pin.sym} 1520 -200 0 0 {name=l312 lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -200 0 0 {name=M51 L=0.15 W=16 nf=4 model=nfet_01v8_lvt}
+C {lab_pin.sym} 1620 -230 0 0 {name=l313 lab=ncs}
+C {lab_pin.sym} 1580 -200 0 0 {name=l314 lab=vb_casc}
+C {lab_pin.sym} 1620 -170 0 0 {name=l315 lab=nx}
+C {lab_pin.sym} 1620 -200 0 0 {name=l316 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 0 -400 0 0 {name=R2 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 0 -430 0 0 {name=l210 lab=vdd}
 C {lab_pin.sym} 0 -370 0 0 {name=l211 lab=ncs}
 C {lab_pin.sym} -20 -400 0 0 {name=l212 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 60 -400 0 0 {name=R3 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 60 -400 0 0 {name=R3 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 60 -430 0 0 {name=l213 lab=vdd}
 C {lab_pin.sym} 60 -370 0 0 {name=l214 lab=ncs}
 C {lab_pin.sym} 40 -400 0 0 {name=l215 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 120 -400 0 0 {name=R4 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 120 -400 0 0 {name=R4 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 120 -430 0 0 {name=l216 lab=vdd}
 C {lab_pin.sym} 120 -370 0 0 {name=l217 lab=ncs}
 C {lab_pin.sym} 100 -400 0 0 {name=l218 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 180 -400 0 0 {name=R5 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 180 -400 0 0 {name=R5 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 180 -430 0 0 {name=l219 lab=vdd}
 C {lab_pin.sym} 180 -370 0 0 {name=l220 lab=ncs}
 C {lab_pin.sym} 160 -400 0 0 {name=l221 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 240 -400 0 0 {name=R6 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 240 -400 0 0 {name=R6 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 240 -430 0 0 {name=l222 lab=vdd}
 C {lab_pin.sym} 240 -370 0 0 {name=l223 lab=ncs}
 C {lab_pin.sym} 220 -400 0 0 {name=l224 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 300 -400 0 0 {name=R7 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 300 -400 0 0 {name=R7 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 300 -430 0 0 {name=l225 lab=vdd}
 C {lab_pin.sym} 300 -370 0 0 {name=l226 lab=ncs}
 C {lab_pin.sym} 280 -400 0 0 {name=l227 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 360 -400 0 0 {name=R8 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 360 -400 0 0 {name=R8 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 360 -430 0 0 {name=l228 lab=vdd}
 C {lab_pin.sym} 360 -370 0 0 {name=l229 lab=ncs}
 C {lab_pin.sym} 340 -400 0 0 {name=l230 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 420 -400 0 0 {name=R9 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 420 -400 0 0 {name=R9 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 420 -430 0 0 {name=l231 lab=vdd}
 C {lab_pin.sym} 420 -370 0 0 {name=l232 lab=ncs}
 C {lab_pin.sym} 400 -400 0 0 {name=l233 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 480 -400 0 0 {name=R10 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 480 -400 0 0 {name=R10 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 480 -430 0 0 {name=l234 lab=vdd}
 C {lab_pin.sym} 480 -370 0 0 {name=l235 lab=ncs}
 C {lab_pin.sym} 460 -400 0 0 {name=l236 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 540 -400 0 0 {name=R11 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 540 -400 0 0 {name=R11 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 540 -430 0 0 {name=l237 lab=vdd}
 C {lab_pin.sym} 540 -370 0 0 {name=l238 lab=ncs}
 C {lab_pin.sym} 520 -400 0 0 {name=l239 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 600 -400 0 0 {name=R12 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 600 -400 0 0 {name=R12 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 600 -430 0 0 {name=l240 lab=vdd}
 C {lab_pin.sym} 600 -370 0 0 {name=l241 lab=ncs}
 C {lab_pin.sym} 580 -400 0 0 {name=l242 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 660 -400 0 0 {name=R13 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 660 -400 0 0 {name=R13 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 660 -430 0 0 {name=l243 lab=vdd}
 C {lab_pin.sym} 660 -370 0 0 {name=l244 lab=ncs}
 C {lab_pin.sym} 640 -400 0 0 {name=l245 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 720 -400 0 0 {name=R14 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 720 -400 0 0 {name=R14 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 720 -430 0 0 {name=l246 lab=vdd}
 C {lab_pin.sym} 720 -370 0 0 {name=l247 lab=ncs}
 C {lab_pin.sym} 700 -400 0 0 {name=l248 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 780 -400 0 0 {name=R15 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 780 -400 0 0 {name=R15 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 780 -430 0 0 {name=l249 lab=vdd}
 C {lab_pin.sym} 780 -370 0 0 {name=l250 lab=ncs}
 C {lab_pin.sym} 760 -400 0 0 {name=l251 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 840 -400 0 0 {name=R16 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 840 -400 0 0 {name=R16 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 840 -430 0 0 {name=l252 lab=vdd}
 C {lab_pin.sym} 840 -370 0 0 {name=l253 lab=ncs}
 C {lab_pin.sym} 820 -400 0 0 {name=l254 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 900 -400 0 0 {name=R17 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 900 -400 0 0 {name=R17 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 900 -430 0 0 {name=l255 lab=vdd}
 C {lab_pin.sym} 900 -370 0 0 {name=l256 lab=ncs}
 C {lab_pin.sym} 880 -400 0 0 {name=l257 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 960 -400 0 0 {name=R18 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 960 -400 0 0 {name=R18 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 960 -430 0 0 {name=l258 lab=vdd}
 C {lab_pin.sym} 960 -370 0 0 {name=l259 lab=ncs}
 C {lab_pin.sym} 940 -400 0 0 {name=l260 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1020 -400 0 0 {name=R19 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1020 -400 0 0 {name=R19 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1020 -430 0 0 {name=l261 lab=vdd}
 C {lab_pin.sym} 1020 -370 0 0 {name=l262 lab=ncs}
 C {lab_pin.sym} 1000 -400 0 0 {name=l263 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1080 -400 0 0 {name=R20 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1080 -400 0 0 {name=R20 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1080 -430 0 0 {name=l264 lab=vdd}
 C {lab_pin.sym} 1080 -370 0 0 {name=l265 lab=ncs}
 C {lab_pin.sym} 1060 -400 0 0 {name=l266 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1140 -400 0 0 {name=R21 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1140 -400 0 0 {name=R21 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1140 -430 0 0 {name=l267 lab=vdd}
 C {lab_pin.sym} 1140 -370 0 0 {name=l268 lab=ncs}
 C {lab_pin.sym} 1120 -400 0 0 {name=l269 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1200 -400 0 0 {name=R22 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1200 -400 0 0 {name=R22 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1200 -430 0 0 {name=l270 lab=vdd}
 C {lab_pin.sym} 1200 -370 0 0 {name=l271 lab=ncs}
 C {lab_pin.sym} 1180 -400 0 0 {name=l272 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1260 -400 0 0 {name=R23 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1260 -400 0 0 {name=R23 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1260 -430 0 0 {name=l273 lab=vdd}
 C {lab_pin.sym} 1260 -370 0 0 {name=l274 lab=ncs}
 C {lab_pin.sym} 1240 -400 0 0 {name=l275 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1320 -400 0 0 {name=R24 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1320 -400 0 0 {name=R24 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1320 -430 0 0 {name=l276 lab=vdd}
 C {lab_pin.sym} 1320 -370 0 0 {name=l277 lab=ncs}
 C {lab_pin.sym} 1300 -400 0 0 {name=l278 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1380 -400 0 0 {name=R25 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1380 -400 0 0 {name=R25 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1380 -430 0 0 {name=l279 lab=vdd}
 C {lab_pin.sym} 1380 -370 0 0 {name=l280 lab=ncs}
 C {lab_pin.sym} 1360 -400 0 0 {name=l281 lab=vss}
-C {sky130_fd_pr/res_high_po_2p85.sym} 1440 -400 0 0 {name=R26 L=10 model=res_high_po_2p85}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1440 -400 0 0 {name=R26 L=12 model=res_high_po_2p85}
 C {lab_pin.sym} 1440 -430 0 0 {name=l282 lab=vdd}
 C {lab_pin.sym} 1440 -370 0 0 {name=l283 lab=ncs}
 C {lab_pin.sym} 1420 -400 0 0 {name=l284 lab=vss}
+C {sky130_fd_pr/res_high_po_2p85.sym} 1500 -400 0 0 {name=R27 L=12 model=res_high_po_2p85}
+C {lab_pin.sym} 1500 -430 0 0 {name=l317 lab=vdd}
+C {lab_pin.sym} 1500 -370 0 0 {name=l318 lab=ncs}
+C {lab_pin.sym} 1480 -400 0 0 {name=l319 lab=vss}
