@@ -60,7 +60,7 @@ NOISE_BUDGET_CORNERS := tt ss_hot_lowres
 NOISE_BUDGET_SPOTS := 500e6 1e9
 
 # finger gate resistance of all CS and of all CG units, estimated from the drawn units (Core layout, Gate resistance)
-NOISE_BUDGET_RG_CS := 1.7
+NOISE_BUDGET_RG_CS := 1.5
 NOISE_BUDGET_RG_CG := 6.3
 NOISE_BUDGET_GATE := build/noise_budget/gate
 NOISE_BUDGET_LEAVES := $(patsubst %,$(NOISE_BUDGET_GATE)/%.spice,aitenna_bias aitenna_cg aitenna_cs aitenna_buffer)

@@ -48,7 +48,8 @@ First review
    * - 5
      - The CS mirror's drain voltages differ by 0.75 V.
      - serious
-     - Cascoded CS biased from a stacked replica of 6 CS units under 2 cascode units.
+     - Cascoded CS biased from a stacked replica of 6 CS units under cascode units at the CS
+       stage's ratio (3 units for its 34 under 17 since R3.4).
      - row imbalance at ss_hot, rows gain at 1.62 V and 1.98 V corners.
    * - 6
      - A one-unit CS bias diode uses up the imbalance budget.
@@ -68,8 +69,8 @@ First review
    * - 9
      - The NF budget leaves no margin at ss_hot.
      - serious
-     - NF table rebuilt from simulation. The kit's channel noise is higher than planned, so the row is
-       still open at the hot corners (see signoff/pending).
+     - NF table rebuilt from simulation. The kit's channel noise is higher than planned, so the row
+       stayed open at the hot corners until the changes of R3.1 to R3.4.
      - rows nf (every corner) and nf_500.
    * - 10
      - The start-up rows pass when the core never starts.
@@ -91,8 +92,9 @@ First review
    * - 13
      - Start-up takes 4.9 time constants of R_B and C_C.
      - minor
-     - R_B of 25 kohm.
-     - row startup_enable.
+     - R_B of about 29 kohm by a kit operating point (first written as 25 kohm), halved to about
+       15 kohm when C_C doubled (R3.3), so R_B C_C stays near 0.3 us.
+     - row startup_enable (2.33 us at ss_hot).
    * - 14
      - One netlist per cell mixes schematic and extracted rows.
      - minor
@@ -209,6 +211,109 @@ calculation only.
        drawn geometry and its effect is in the noise budget.
      - the datasheet's noise budget; doc/layout.md.
 
+Review of the drawn core
+------------------------
+
+After the core was drawn, the landed tree was read and run: the noise bench's spectrum, a .noise
+split at 950 MHz, the path gains at 500 MHz on the schematic and the extracted core, and the
+imbalance bench with 30 samples at ss_hot_lowres. The revised plan was then read by one reviewer who
+had no part in it, with hand calculation only. R3.1 to R3.3 and R3.11 come from the runs, R3.4 to
+R3.10 from the reviewer. The figures in the last two columns are from ``signoff run
+signoff/aitenna.toml`` on this tree unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The noise figure is lost at the band's top. At ss_hot_lowres the extracted NF was 4.46 to
+       4.53 dB up to 500 MHz and 4.87 dB at 1.0 GHz, and the noise budget split 500 MHz only.
+     - serious
+     - The noise budget splits 500 MHz and 1 GHz in every form, and each change was taken from the
+       1 GHz split (doc/failures.md). The figure is 4.60 dB at ss_hot_lowres.
+     - row nf at every corner, row nf_fast_hot; ``make noise-budget`` at both frequencies.
+   * - R3.2
+     - The imbalance misses at the other poly and MIM corner of its own condition: 0.85 dB, mean
+       plus three sigma of 30 samples at ss_hot_lowres, against 0.35 dB at ss_hot.
+     - serious
+     - The locked row runs at ss_hot and ss_hot_lowres. The balance was fixed at its causes (R3.3,
+       R3.4).
+     - row imbalance at both corners: -0.34 dB at ss_hot and +0.36 dB at ss_hot_lowres.
+   * - R3.3
+     - The CS coupling divider loses up to 1 dB extracted and moves with the MIM corner, and the CS
+       noise is referred up by its square.
+     - serious
+     - A cap_mim_m3_2 plate stacked over each of the six cap_mim_m3_1 plates, about 22 pF, and R_B
+       halved to L = 14 um. Two CS units fewer and cascodes at half the CS density take capacitance
+       off gcs.
+     - ``ac.gcs_rfin_500_db`` at every corner, -0.37 to -0.485 dB extracted; rows nf, imbalance and
+       startup_enable.
+   * - R3.4
+     - The balance spread has a second cause. A CG unit carried 188 uA and a CS unit 225 uA, so
+       their gm/Id tracked differently between the two slow, hot corners.
+     - serious
+     - One current per unit: the CS replica's mirror fingers are set so that a CS unit carries the
+       current of a CG unit, corrected for the short-channel mirror errors (doc/failures.md). N is
+       set by the unit counts (8 CG, 34 CS) and the balance by the load counts (6 R_CG units of
+       12 um against 26 R_CS units). The nominal 900 MHz balance is 0.00 dB at ss_hot and 0.07 dB
+       at ss_hot_lowres on the schematic, and -0.25 and -0.01 dB extracted.
+     - row imbalance at both corners; ``ac.balance_900_db`` at every corner;
+       ``margins.unit_current_ratio`` at every corner (1.00 to 1.02, 1.08 at ff_cold).
+   * - R3.5
+     - A layout key on the bias leaf would put its extraction into every deck, renumber the device
+       that the margins bench probes and the instance that bias_loop cuts, and run the schematic
+       rows on an extracted bias.
+     - serious
+     - Not built in this step: the bias block is still a schematic. The drawn bias is to be an
+       xschem cell over the schematic leaf, as aitenna_core is over its leaves.
+     - signoff/pending (aitenna_core:spec:core_gain, which needs the drawn bias).
+   * - R3.6
+     - A model with a linear input network and polynomials in v(rfin) reads IIP2 about 20 dB too
+       high, and separate decks draw a sample's mismatch onto other devices.
+     - serious
+     - Not built in this step. The model's polynomials are to be referred to the pin and fitted from
+       one ngspice run a sample.
+     - signoff/pending (model, model_verilator, model_icarus); the stretch row iip2_model is not
+       measured.
+   * - R3.7
+     - Impulse invariance gives a 3.2 GHz pole 0.87 dB of excess gain at a 10 ps step.
+     - minor
+     - Not built in this step. The poles are to be discretised by the prewarped bilinear transform.
+     - signoff/pending (model).
+   * - R3.8
+     - The input-match mechanism of the revised plan contradicted its own table: the CS, R_CS and
+       buffer terms scale with the magnitude of 1 + Zs Yin squared, which grows only 3 to 6 % up
+       to 1 GHz.
+     - minor
+     - The capacitance at rfin is treated as a lever for S11, not for noise.
+     - rows s11 and nf.
+   * - R3.9
+     - The sink's drop had no room left: XMPG kept 56 mV and vdd - vg_cg was 0.18 V at
+       ss_hot_lowres.
+     - minor
+     - The column above rfin is unchanged. The sink's channel is shortened to L = 0.25 um, which
+       lowers its Vdsat, and the freed Vds goes to longer sink resistors (10.2 um), so the sink's
+       drop grows without raising rfin.
+     - rows margin_sink_cg (72 mV at ss_cold) and margin_replica_feed (56 mV at ss_hot_lowres).
+   * - R3.10
+     - Capacitance added at rfin eats the S11 margin, about 0.2 dB per 50 fF at 1 GHz, and the
+       high-poly crossing of ff, 1.62 V and 125 C read -10.43 dB.
+     - minor
+     - The capacitance at rfin was budgeted with each change and the crossing run after each
+       extracted attempt (doc/failures.md). S11 is -11.81 dB at ss_hot and -10.67 dB at the crossing.
+     - row s11 at every corner; ``make crossings`` (doc/crossings.md).
+   * - R3.11
+     - A model fitted on the schematic core would spend the whole 0.5 dB, because the schematic reads
+       0.46 to 0.70 dB more gain than the extraction.
+     - minor
+     - Not built in this step. The model's block runs are to use the extracted core.
+     - signoff/pending (model_verilator, model_icarus).
+
 Later changes
 -------------
 
@@ -249,7 +354,9 @@ outside the design.
      - serious
      - The CS replica ran 9 mirror fingers a CS unit against 15 for the CG replica, so the balance
        was set by a current ratio, chosen at ss_hot. Since the resizing of finding N2 the CS units
-       keep that current and the balance is set by the R_CS count against R_CG at ss_hot.
+       keep that current and the balance is set by the R_CS count against R_CG at ss_hot. Since R3.4 the
+       CS units run the CG units' current and the balance is set by the load counts at both slow,
+       hot corners.
      - row imbalance, ``ac.balance_*_db`` at every corner.
    * - C4
      - On the core extracted with resistance, the noise figure rose from 4.42 to 5.28 dB at
@@ -259,6 +366,6 @@ outside the design.
      - serious
      - Six more CS units with R_CS of 25 units, the buffer replica at half its current, and the core
        rerouted (gcs on m4 beside the row, an m5 vss plane, both-end follower gates). The noise
-       figure is 4.87 dB at ss_hot_lowres, still above 4.8 dB, and stands in signoff/pending with
-       its attempts (doc/failures.md).
+       figure was 4.87 dB at ss_hot_lowres, still above 4.8 dB, after three attempts. It is
+       4.60 dB since the changes of R3.1 to R3.4 (doc/failures.md).
      - rows nf and power, ``make noise-budget`` on the extracted core.

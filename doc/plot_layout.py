@@ -15,7 +15,7 @@ if not os.path.exists(gds):
     sys.exit(f"no layout at {gds}; run make layout first")
 
 # layers shown: diffusion, poly, local interconnect, metals 1 to 4, MIM and deep n-well, with
-# the m5 vss plane in outline only
+# m5, the vss plane and the upper plates of C_C, in outline only
 shown = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (64, 18), (64, 20), (66, 13)}
 outlined = {(72, 20)}
 

@@ -12,13 +12,13 @@ exploiting Simultaneous Output Balancing and Noise/Distortion Canceling" (sectio
 ```
                  vdd                              vdd
                   |                                |
-           R_CG (5 load units)              R_CS (25 load units)
+           R_CG (6 load units)              R_CS (26 load units)
                   |                                |
       +--------- ncg ---> [buffer] ---> outp      ncs ---> [buffer] ---> outn
       |           |                                |
-      |  vg_cg -- M_CG (8 units)       vb_casc -- M_CASC (12 units)
+      |  vg_cg -- M_CG (8 units)       vb_casc -- M_CASC (17 units)
       |           |                                |
- rfin +-----------+---- C_C ---- gcs ----------- M_CS (36 units)
+ rfin +-----------+---- C_C ---- gcs ----------- M_CS (34 units)
       |                           |                |
       |  vb_sink -- M_SINK        R_B -- vb_cs    vss
       |    (6 degenerated units)
@@ -39,29 +39,35 @@ yet. Rows that are not met stand in signoff/pending.
 
 | row | limit | worst | source | bench, corner | status |
 |---|---|---|---|---|---|
-| gain | at least 13 dB | 17.31 dB | extracted | ac, ss_hot_lowres | met |
-| s11 | at most -10 dB | -11.52 dB | extracted | ac, ss_hot | met |
-| nf | at most 4.8 dB | 4.87 dB | extracted | noise, ss_hot_lowres (4.68 dB at ss_hot, 3.69 dB at tt) | not met |
-| iip3 | at least -10 dBm | 0.54 dBm | schematic | iip3, ss_hot_lowres | met |
-| imbalance | within 0.6 dB, mean and 3 sigma | -0.10 to +0.36 dB | schematic | imbalance, ss_hot, 30 samples | met |
-| nf_vs_baseline | at least 1.0 dB | 2.28 dB | schematic | baseline, tt | met |
-| power | at most 40 mW | 36.2 mW | extracted | power, tt | met |
-| function_tt | at least 13 dB | 18.32 dB | extracted | function, tt | met |
-| function | at least 13 dB | 17.32 dB | extracted | function, ss_hot_lowres | met |
-| startup_enable | at most 5000 ns | 2420 ns | extracted | startup, ss_hot | met |
-| startup_supply | at most 5000 ns | 2279 ns | extracted | startup, ss_hot | met |
+| gain | at least 13 dB | 17.54 dB | extracted | ac, ss_hot_lowres | met |
+| s11 | at most -10 dB | -11.81 dB | extracted | ac, ss_hot | met |
+| nf | at most 4.8 dB | 4.60 dB | extracted | noise, ss_hot_lowres (4.49 dB at ss_hot, 3.53 dB at tt) | met |
+| iip3 | at least -10 dBm | 1.72 dBm | schematic | iip3, ss_hot_lowres | met |
+| imbalance | within 0.6 dB, mean and 3 sigma | -0.34 to +0.30 dB at ss_hot, -0.18 to +0.36 dB at ss_hot_lowres | schematic | imbalance, 30 samples at each | met |
+| nf_vs_baseline | at least 1.0 dB | 2.19 dB | schematic | baseline, tt | met |
+| power | at most 40 mW | 37.9 mW | extracted | power, tt | met |
+| function_tt | at least 13 dB | 18.41 dB | extracted | function, tt | met |
+| function | at least 13 dB | 17.59 dB | extracted | function, ss_hot_lowres | met |
+| startup_enable | at most 5000 ns | 2327 ns | extracted | startup, ss_hot | met |
+| startup_supply | at most 5000 ns | 2172 ns | extracted | startup, ss_hot | met |
 | bias_loop | at most -3 dB | -7.59 dB | schematic | bias_loop, ss_cold | met |
 | mixer_on | at least 0.4 V | 0.84 V | schematic | margins, ss_cold | met |
 | margin_sink_cg, margin_buffer_sink, margin_cs, margin_casc, margin_replica_feed | at least 0.05 V | 0.056 V (replica feed) | schematic | margins, ss_hot_lowres | met |
-| nf_fast_hot | at most 4.8 dB | 4.68 dB | extracted | noise, ff at 1.62 V and 125 C | met |
-| s11_fast_hot | at most -10 dB | -12.12 dB | extracted | ac, ff at 1.62 V and 125 C | met |
+| nf_fast_hot | at most 4.8 dB | 4.40 dB | extracted | noise, ff at 1.62 V and 125 C | met |
+| s11_fast_hot | at most -10 dB | -12.27 dB | extracted | ac, ff at 1.62 V and 125 C | met |
 | model_verilator, model_icarus | at most 0.5 dB | | | | model not built |
-| nf_500 (stretch) | at most 3.5 dB | 3.41 dB | extracted | noise, tt | met, printed only |
+| nf_500 (stretch) | at most 3.5 dB | 3.30 dB | extracted | noise, tt | met, printed only |
 | iip2_model (stretch) | at least +20 dBm | | | | model not built |
 
-`signoff run signoff/aitenna_core.toml` judges the drawn core: no DRC violation, LVS matching 116
+The noise figure is highest at 1 GHz, the top of the band. The CG and CS units run one current
+per unit (182 and 185 uA at tt, read by the margins bench), so the two paths track over the
+corners, and the balance is set by the load counts. Both slow, hot corners of the imbalance row,
+with high and with low poly and MIM, hold the nominal 900 MHz balance within 0.1 dB on the
+schematic.
+
+`signoff run signoff/aitenna_core.toml` judges the drawn core: no DRC violation, LVS matching 127
 devices and 10 ports, and the planted layout fault caught by LVS. Its one row, the core's gain at
-500 MHz, reads 17.13 dB at worst (ss_hot_lowres) on the extracted core, but signoff counts it as met
+500 MHz, reads 17.40 dB at worst (ss_hot_lowres) on the extracted core, but signoff counts it as met
 on the schematic only while the bias block that feeds it is a schematic, so it stands in
 signoff/pending.
 

@@ -14,23 +14,23 @@ The mirror XMPG that feeds the CG replica has little voltage across it at 1.62 V
 
 | port | fingers | current at tt | replica | filter | voltage at tt (function bench) |
 | --- | --- | --- | --- | --- | --- |
-| vg_cg | 45 on pl | 188 uA | one CG unit on R_x (res_high_po_2p85, L = 23.98 um) | 10 kohm, 10.4 pF MIM | 1.27 V |
-| vb_sink | 10 | 250 uA | one sink unit (40/0.5 um) with its 8.88 um source resistor | 10 kohm, 5.2 pF MIM | 0.99 V |
-| vb_cs | 6 x 9 | 1.35 mA | 6 CS units under 2 cascode units, cascode drain on vb_cs | 3.2 pF MIM | 0.72 V |
-| vb_casc | 6 | 150 uA | cascode-density diode (nfet_01v8_lvt 3/0.15) on RA, 2.3 kohm | 3.2 pF MIM | 1.18 V |
-| vb_buf | 2 x 10 | 0.5 mA | half a buffer-sink unit (40/0.25 um) | 10 kohm, 5.2 pF MIM | 0.70 V |
+| vg_cg | 45 on pl | 187 uA | one CG unit on R_x (res_high_po_2p85, L = 23.98 um) | 10 kohm, 10.4 pF MIM | 1.27 V |
+| vb_sink | 10 | 250 uA | one sink unit (40/0.25 um) with its 10.2 um source resistor | 10 kohm, 5.2 pF MIM | 1.03 V |
+| vb_cs | 2 x 9 + 3 x 8 | 1.06 mA | 6 CS units under 3 cascode units, cascode drain on vb_cs | 3.2 pF MIM | 0.70 V |
+| vb_casc | 6 | 150 uA | diode (nfet_01v8_lvt 3/0.15) at about twice the cascode density, on RA, 2.3 kohm | 3.2 pF MIM | 1.18 V |
+| vb_buf | 2 x 14 | 0.71 mA | half a buffer-sink unit (40/0.45 um) | 10 kohm, 5.2 pF MIM | 0.76 V |
 
-The 10 kohm filter resistors are res_high_po_0p35 at L = 8 um. The CG gate must be an AC ground from 150 MHz up, so vg_cg carries the largest capacitor. The CS cell has its own 25 kohm in series with the CS gate, so vb_cs is only decoupled.
+The 10 kohm filter resistors are res_high_po_0p35 at L = 8 um. The CG gate must be an AC ground from 150 MHz up, so vg_cg carries the largest capacitor. The CS cell has its own 15 kohm in series with the CS gate, so vb_cs is only decoupled.
 
-The CS replica has the CS stage's 3:1 ratio of CS units to cascode units and carries 225 uA for each CS unit. The CG replica runs one CG unit at the CG stage's 188 uA a unit, so rfin follows the drop across R_x. vb_casc is the gate voltage of a diode at the cascode's current density plus the drop across RA. It keeps a CS unit's Vds at least 0.20 V above its Vdsat at every corner (margins bench, row margin_cs).
+The CS replica has the CS stage's 2:1 ratio of CS units to cascode units and carries 177 uA for each replica unit, which sets 185 uA in each CS unit of the LNA, the current of a CG unit (182 uA). The CG replica runs one CG unit at the CG stage's current a unit, so rfin follows the drop across R_x. vb_casc is the gate voltage of a diode at about twice the cascode's current density plus the drop across RA. It keeps a CS unit's Vds at least 0.20 V above its Vdsat at every corner (margins bench, row margin_cs).
 
-Note that the LNA's CS units run a little above the replica current. The replica cascode has much less voltage across it than the LNA's cascode, so the LNA's short cascode needs less gate voltage and its CS drain sits slightly higher.
+Note that the LNA's CS units run 5 % above the replica current, and the 42 mirror fingers of vb_cs are set for that. The replica cascode has much less voltage across it than the LNA's cascode, so the LNA's short cascode needs less gate voltage and its CS drain sits slightly higher.
 
 ## Enable and start-up
 
 With en low, MEP holds pg at vdd, MEN holds the core's NMOS gate ng at vss, and MEO1 to MEO5 pull every output to vss, so the block draws only leakage. With en high, the weak pull-up MSP (0.42/10 um) raises the start-up node su while ng is low, and MSI pulls pg down until the core runs. MSN then holds su near vss, so MSI is off in normal operation, and only the weak MSP current flows in the start-up branch.
 
-The core itself starts within a fraction of a microsecond. The whole LNA settles within 1.32 to 2.42 us of an enable edge, mostly the time that R_B and C_C in the CS cell take (startup bench on the extracted core, every corner, `signoff run signoff/aitenna.toml`).
+The core itself starts within a fraction of a microsecond. The whole LNA settles within 1.29 to 2.33 us of an enable edge, mostly the time that R_B and C_C in the CS cell take (startup bench on the extracted core, every corner, `signoff run signoff/aitenna.toml`).
 
 ## Core loop gain
 

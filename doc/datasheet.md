@@ -1,8 +1,8 @@
 # Aitenna datasheet
 
 Aitenna is a wideband balun-LNA for 0.15 to 1.0 GHz on SKY130 1.8 V devices. A common-gate stage
-matches the 50 ohm source, and a cascoded common-source stage of opposite gain, driven through an
-11 pF coupling capacitor, balances the output and cancels the common-gate transistor's noise.
+matches the 50 ohm source, and a cascoded common-source stage of opposite gain, driven through a
+22 pF stacked MIM coupling capacitor, balances the output and cancels the common-gate transistor's noise.
 Source followers drive the two inputs of a following passive mixer.
 
 The source in every testbench is a 50 ohm resistor behind a 1 nF board DC block, then the package
@@ -48,29 +48,51 @@ Every figure in the performance tables comes from `signoff run signoff/aitenna.t
 
 | row | source | limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain, lowest in band (dB) | extracted | at least 13 | 18.30 | 18.05 | 17.31 | 17.86 | 17.87 |
-| S11, highest in band (dB) | extracted | at most -10 | -12.73 | -11.52 | -12.92 | -13.33 | -13.17 |
-| NF, highest in band (dB) | extracted | at most 4.8 | 3.69 | 4.68 | **4.87** | 3.26 | 3.04 |
-| gain of a 500 MHz tone from enable (dB) | extracted | at least 13 | 18.32 | 18.25 | 17.32 | 17.91 | 17.98 |
-| settling from enable (ns) | extracted | at most 5000 | 1806 | 2420 | 1512 | 1325 | 1339 |
-| settling from a supply ramp (ns) | extracted | at most 5000 | 1704 | 2279 | 1333 | 1269 | 1248 |
-| IIP3, 450 and 550 MHz (dBm) | schematic | at least -10 | 5.36 | 1.16 | 0.54 | 6.18 | 6.61 |
+| gain, lowest in band (dB) | extracted | at least 13 | 18.35 | 18.19 | 17.54 | 17.91 | 18.06 |
+| S11, highest in band (dB) | extracted | at most -10 | -12.86 | -11.81 | -13.20 | -13.61 | -13.10 |
+| NF, highest in band (dB) | extracted | at most 4.8 | 3.53 | 4.49 | 4.60 | 3.08 | 2.89 |
+| gain of a 500 MHz tone from enable (dB) | extracted | at least 13 | 18.41 | 18.34 | 17.59 | 17.99 | 18.19 |
+| settling from enable (ns) | extracted | at most 5000 | 1748 | 2327 | 1454 | 1291 | 1323 |
+| settling from a supply ramp (ns) | extracted | at most 5000 | 1633 | 2172 | 1265 | 1214 | 1205 |
+| IIP3, 450 and 550 MHz (dBm) | schematic | at least -10 | 8.35 | 4.98 | 1.72 | 6.33 | 8.40 |
 | bias core loop gain (dB) | schematic | at most -3 | -7.88 | -8.07 | -7.62 | -7.59 | -7.83 |
 | mixer switch overdrive (V) | schematic | at least 0.4 | 1.09 | 0.98 | 0.98 | 0.84 | 1.24 |
-| input resistance at 150 MHz (ohm) | extracted | | 56.1 | 65.7 | 53.7 | 47.1 | 49.8 |
+| input resistance at 150 MHz (ohm) | extracted | | 55.9 | 65.4 | 53.5 | 47.2 | 49.5 |
+| gcs/rfin at 500 MHz (dB) | extracted | | -0.42 | -0.37 | -0.47 | -0.47 | -0.48 |
+| outp over outn at 900 MHz (dB) | extracted | | -0.25 | -0.25 | -0.01 | 0.50 | -0.62 |
 
-The noise figure misses the specification's 4.8 dB at ss_hot_lowres on the extracted core and
-stands in signoff/pending with the attempts made to reach it. The same circuit on its schematic
-reads 4.24 dB there.
+The noise figure is highest at 1 GHz at every corner. The last two rows are printed by the ac bench
+and gate nothing. gcs/rfin is the loss of the coupling divider from rfin to the CS gates, which
+refers the CS noise up by its square.
 
 | row | source | limit | figure |
 |---|---|---|---|
-| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples at ss_hot | schematic | within 0.6 dB | -0.10 to +0.36 dB |
-| NF at 500 MHz below the common-gate baseline, tt | schematic | at least 1.0 dB | 2.28 dB |
-| supply power, tt | extracted | at most 40 mW | 36.2 mW |
-| NF at ff, 1.62 V, 125 C, low poly (row nf_fast_hot) | extracted | at most 4.8 dB | 4.68 dB |
-| S11 at ff, 1.62 V, 125 C, low poly (row s11_fast_hot) | extracted | at most -10 dB | -12.12 dB |
-| NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.41 dB |
+| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples at ss_hot | schematic | within 0.6 dB | -0.34 to +0.30 dB (samples -0.21 to +0.17 dB) |
+| the same at ss_hot_lowres | schematic | within 0.6 dB | -0.18 to +0.36 dB (samples -0.08 to +0.25 dB) |
+| NF at 500 MHz below the common-gate baseline, tt | schematic | at least 1.0 dB | 2.19 dB |
+| supply power, tt | extracted | at most 40 mW | 37.9 mW |
+| NF at ff, 1.62 V, 125 C, low poly (row nf_fast_hot) | extracted | at most 4.8 dB | 4.40 dB |
+| S11 at ff, 1.62 V, 125 C, low poly (row s11_fast_hot) | extracted | at most -10 dB | -12.27 dB |
+| NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.30 dB |
+
+### Balance and unit current
+
+Both stages are built from one unit transistor and run one current per unit, so their
+transconductances move together over the corners, and the output balance is set by the unit counts
+(8 CG, 34 CS) and the load counts (6 R_CG, 26 R_CS). The margins bench reads the current of a unit
+in each stage on the schematic leaves.
+
+| corner | CG unit (uA) | CS unit (uA) | CS over CG | balance at 900 MHz, schematic (dB) | balance at 900 MHz, extracted (dB) |
+|---|---|---|---|---|---|
+| tt | 182.1 | 185.3 | 1.018 | -0.06 | -0.25 |
+| ss_hot | 187.1 | 186.4 | 0.996 | 0.00 | -0.25 |
+| ss_hot_lowres | 259.4 | 259.8 | 1.002 | 0.07 | -0.01 |
+| ss_cold | 177.8 | 179.6 | 1.011 | 0.45 | 0.50 |
+| ff_cold | 189.6 | 204.1 | 1.076 | -0.44 | -0.62 |
+
+The schematic balance comes from `signoff sim signoff/aitenna.toml ac --schematic` at each corner,
+the extracted one from the signoff run. At ff_cold the supply is 1.98 V, and the short-channel
+error of the mirrors (doc/failures.md) moves the CS units 8 % above the CG units.
 
 ### Schematic against extracted
 
@@ -80,12 +102,12 @@ schematic column comes from `signoff sim signoff/aitenna.toml ac --schematic` an
 
 | row | source | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| gain (dB) | schematic | 18.76 | 18.75 | 17.78 | 18.43 | 18.33 |
-| gain (dB) | extracted | 18.30 | 18.05 | 17.31 | 17.86 | 17.87 |
-| S11 (dB) | schematic | -15.80 | -13.83 | -15.83 | -15.56 | -16.25 |
-| S11 (dB) | extracted | -12.73 | -11.52 | -12.92 | -13.33 | -13.17 |
-| NF (dB) | schematic | 3.17 | 4.03 | 4.24 | 2.76 | 2.60 |
-| NF (dB) | extracted | 3.69 | 4.68 | 4.87 | 3.26 | 3.04 |
+| gain (dB) | schematic | 18.76 | 18.80 | 18.00 | 18.46 | 18.43 |
+| gain (dB) | extracted | 18.35 | 18.19 | 17.54 | 17.91 | 18.06 |
+| S11 (dB) | schematic | -15.98 | -14.18 | -16.26 | -15.96 | -16.19 |
+| S11 (dB) | extracted | -12.86 | -11.81 | -13.20 | -13.61 | -13.10 |
+| NF (dB) | schematic | 3.08 | 3.92 | 4.07 | 2.66 | 2.52 |
+| NF (dB) | extracted | 3.53 | 4.49 | 4.60 | 3.08 | 2.89 |
 
 ![Gain and S11 at tt](gain_s11_tt.png)
 
@@ -99,30 +121,46 @@ noise benches at tt, on the extracted core.
 `make noise-budget` splits the excess noise factor F - 1 at 500 MHz and at 1 GHz by block from a
 .noise run with device contributions, at tt and ss_hot_lowres. It runs the schematic leaves, the
 same leaves with the finger gate resistance that the kit's models leave out, and the whole circuit
-with the extracted core, where the wiring resistance of each net is its own term. The figures below
-are the split at 500 MHz.
+with the extracted core, where the wiring resistance of each net is its own term. The tables below
+are from one run of `make noise-budget` on this tree.
 
 | block | tt, schematic | tt, extracted | ss_hot_lowres, schematic | ss_hot_lowres, extracted |
 |---|---|---|---|---|
-| CS transistors | 0.343 | 0.337 | 0.504 | 0.498 |
-| sink transistors and resistors | 0.254 | 0.249 | 0.373 | 0.365 |
-| R_CG | 0.222 | 0.230 | 0.336 | 0.349 |
-| buffers, followers and sinks | 0.125 | 0.143 | 0.239 | 0.274 |
-| R_CS | 0.043 | 0.046 | 0.064 | 0.069 |
-| CG transistors | 0.008 | 0.015 | 0.017 | 0.032 |
-| wiring | | 0.155 | | 0.223 |
-| other | 0.016 | 0.017 | 0.022 | 0.024 |
-| F - 1 in all | 1.011 | 1.191 | 1.556 | 1.835 |
+| CS transistors | 0.403 | 0.397 | 0.609 | 0.601 |
+| sink transistors and resistors | 0.222 | 0.217 | 0.332 | 0.324 |
+| R_CG | 0.223 | 0.229 | 0.325 | 0.337 |
+| buffers, followers and sinks | 0.071 | 0.081 | 0.120 | 0.138 |
+| R_CS | 0.050 | 0.053 | 0.073 | 0.079 |
+| CG transistors | 0.006 | 0.010 | 0.008 | 0.017 |
+| wiring | | 0.134 | | 0.190 |
+| other | 0.016 | 0.017 | 0.021 | 0.024 |
+| F - 1 in all, 500 MHz | 0.990 | 1.139 | 1.488 | 1.709 |
 
-At ss_hot_lowres the wiring term splits into gcs 0.089, vss 0.032, ncg 0.028, ncs 0.026 and
-vb_buf 0.019, with every other net under 0.01. Most of the gcs term is the poly inside the CS
-fingers, because Magic places each finger's gate terminal in the middle of its channel.
+At 1 GHz, where the noise figure is highest, the split is:
 
-The finger gate resistance is estimated from the drawn geometry in doc/layout.md: 1.7 ohm for the
-120 CS fingers and 6.3 ohm for the 32 CG fingers. Added as lumped resistors in a simulation copy
-of the leaf netlists, it adds 0.034 to F - 1 at tt (+0.07 dB) and 0.045 at ss_hot_lowres
-(+0.08 dB), nearly all of it from the CS gates. The extracted core already carries part of this
-resistance in its gcs wiring, so the two must not be added.
+| block | tt, schematic | tt, extracted | ss_hot_lowres, schematic | ss_hot_lowres, extracted |
+|---|---|---|---|---|
+| CS transistors | 0.411 | 0.420 | 0.621 | 0.633 |
+| sink transistors and resistors | 0.237 | 0.233 | 0.354 | 0.347 |
+| R_CG | 0.226 | 0.230 | 0.329 | 0.338 |
+| buffers, followers and sinks | 0.091 | 0.122 | 0.149 | 0.197 |
+| R_CS | 0.052 | 0.058 | 0.076 | 0.086 |
+| CG transistors | 0.014 | 0.022 | 0.023 | 0.041 |
+| wiring | | 0.148 | | 0.209 |
+| other | 0.017 | 0.022 | 0.024 | 0.032 |
+| F - 1 in all, 1 GHz | 1.047 | 1.256 | 1.575 | 1.884 |
+
+From 500 MHz to 1 GHz F - 1 of the extracted core grows by 0.18 at ss_hot_lowres, most of it in the
+buffers (0.06), the CS units (0.03), the sink and the CG units (0.02 each). At 1 GHz the wiring term
+splits into gcs 0.099, vss 0.030, ncg 0.020, ncs 0.019 and vb_sink 0.014, with every other net
+under 0.01. Most of the gcs term is the poly inside the CS fingers, because Magic places each
+finger's gate terminal in the middle of its channel.
+
+The finger gate resistance is estimated from the drawn geometry in doc/layout.md: 1.5 ohm for the
+136 CS fingers and 6.3 ohm for the 32 CG fingers. Added as lumped resistors in a simulation copy
+of the leaf netlists, it adds 0.030 to F - 1 at tt (+0.07 dB) and 0.041 to 0.043 at ss_hot_lowres
+(+0.07 dB) at both frequencies, nearly all of it from the CS gates. The extracted core already
+carries part of this resistance in its gcs wiring, so the two must not be added.
 
 ## Layout
 
@@ -130,8 +168,8 @@ resistance in its gcs wiring, so the two must not be added.
 
 The core is drawn by layout/aitenna_core.tcl (`make layout`) and judged by
 `signoff run signoff/aitenna_core.toml`: no DRC violation in the kit's KLayout deck or in Magic's
-full rules, and LVS matches 116 devices and 10 ports. The cell is 28,372 um², and its extraction
-holds 2054 fF and 11,244 resistors of wiring. doc/layout.md describes the floorplan and the
+full rules, and LVS matches 127 devices and 10 ports. The cell is 28,509 um², and its extraction
+holds 2730 fF of wiring. doc/layout.md describes the floorplan and the
 matching. The picture is drawn by doc/plot_layout.py from the GDS that `make layout` writes.
 
 ## Operating point
@@ -142,28 +180,29 @@ for XMPG), from the margins bench on the schematic leaves, each held to at least
 
 | corner | rfin (V) | vg_cg (V) | ncg (V) | ncs (V) | outp (V) | outn (V) | supply (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.55 | 1.27 | 1.42 | 1.37 | 0.72 | 0.68 | 20.11 |
-| ss_hot | 0.63 | 1.40 | 1.15 | 1.11 | 0.45 | 0.40 | 19.85 |
-| ss_hot_lowres | 0.65 | 1.44 | 1.13 | 1.09 | 0.40 | 0.35 | 27.13 |
-| ss_cold | 0.41 | 1.21 | 1.31 | 1.29 | 0.55 | 0.52 | 18.78 |
-| ff_cold | 0.51 | 1.18 | 1.65 | 1.58 | 0.97 | 0.90 | 22.26 |
+| tt | 0.55 | 1.27 | 1.43 | 1.44 | 0.75 | 0.76 | 21.07 |
+| ss_hot | 0.64 | 1.40 | 1.17 | 1.19 | 0.48 | 0.50 | 21.00 |
+| ss_hot_lowres | 0.65 | 1.44 | 1.15 | 1.18 | 0.43 | 0.46 | 28.70 |
+| ss_cold | 0.41 | 1.21 | 1.33 | 1.34 | 0.57 | 0.59 | 19.93 |
+| ff_cold | 0.52 | 1.18 | 1.66 | 1.64 | 1.00 | 0.98 | 22.93 |
 
 | corner | vdd - vg_cg (V) | CG sink (V) | CS (V) | cascode (V) | buffer sink (V) | XMPG (V) |
 |---|---|---|---|---|---|---|
-| tt | 0.53 | 0.116 | 0.245 | 0.819 | 0.540 | 0.445 |
-| ss_hot | 0.22 | 0.091 | 0.253 | 0.423 | 0.215 | 0.111 |
-| ss_hot_lowres | 0.18 | 0.059 | 0.232 | 0.371 | 0.138 | 0.056 |
-| ss_cold | 0.41 | 0.064 | 0.209 | 0.818 | 0.402 | 0.340 |
-| ff_cold | 0.80 | 0.146 | 0.240 | 1.110 | 0.802 | 0.725 |
+| tt | 0.53 | 0.126 | 0.318 | 0.861 | 0.547 | 0.445 |
+| ss_hot | 0.22 | 0.106 | 0.345 | 0.479 | 0.203 | 0.111 |
+| ss_hot_lowres | 0.18 | 0.082 | 0.344 | 0.418 | 0.116 | 0.056 |
+| ss_cold | 0.41 | 0.072 | 0.274 | 0.849 | 0.408 | 0.340 |
+| ff_cold | 0.80 | 0.155 | 0.305 | 1.143 | 0.816 | 0.725 |
 
 ## Design summary
 
-The stage currents are the design values that the mirror ratios set. The bias takes the rest of
-the 20.1 mA that the function bench reads at tt.
+The stage currents are the design values that the mirror ratios set, with the unit currents that
+the margins bench reads at tt. The bias takes the rest of the 21.1 mA that the function bench reads
+at tt.
 
-| block | devices | design current at tt |
+| block | devices | current at tt |
 |---|---|---|
-| CG stage | 8 units nfet_01v8_lvt 16/0.15 um (4 fingers), load 5 res_high_po 2.85 x 10 um units, sink 6 units of 40/0.5 um each over a 2.85 x 8.88 um resistor | 1.5 mA |
-| CS stage | 36 units, cascode 12 units, load 25 resistor units, C_C six 30 x 30 um MIM plates, R_B 25 kohm | 8.1 mA (36 x 225 uA) |
-| buffers | follower 200/0.15 um in 40 fingers with body on source, sink 4 units of 80/0.25 um | 4 mA each |
+| CG stage | 8 units nfet_01v8_lvt 16/0.15 um (4 fingers), load 6 res_high_po 2.85 x 12 um units, sink 6 units of 40/0.25 um each over a 2.85 x 10.2 um resistor | 1.46 mA (8 x 182 uA) |
+| CS stage | 34 units, cascode 17 units, load 26 resistor units, C_C six 30 x 30 um cap_mim_m3_1 plates each under a 30 x 30 um cap_mim_m3_2 plate, R_B 15 kohm | 6.3 mA (34 x 185 uA) |
+| buffers | follower 360/0.15 um in 72 fingers with body on source, sink 4 units of 80/0.45 um | 5.7 mA each |
 | bias | K = 8 constant-gm core, start-up, enable, replicas, the CG replica's low-Vdsat leg and RC filters (doc/bias.md) | about 2.5 mA |

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, and the last three from the first extracted runs of the drawn core.
+Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, and the last six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners.
 
 ## CG gain 2.4 dB low with the gate on a bare replica
 
@@ -109,7 +109,8 @@ extracted noise figure at ss_hot_lowres were:
 
 With every wiring resistor of the extracted core set to zero in a copy of the netlist, the figure at
 ss_hot_lowres was 4.64 dB (first drawn core), so the extracted capacitance alone costs about 0.2 dB.
-The noise figure at the 125 C corners is still above 4.8 dB and stands in signoff/pending.
+The noise figure at the 125 C corners stayed above 4.8 dB after these attempts. It was closed later
+by the changes in "Noise figure lost at the top of the band" below.
 
 ## Function bench empty and slow on the extracted core
 
@@ -124,3 +125,88 @@ benches keep the default solver, because KLU breaks .noise.
 In the dropped attempt with 8-finger units, LVS first failed with ncg in two pieces. The load
 row is centred on the main row, so the longer row moved the ncg load bus away from the outp
 follower's gate strap. The script now extends that bus to the strap, whatever the row lengths.
+
+## Imbalance 0.86 dB at the low-poly, slow, hot corner
+
+The specification takes the mismatch run at 1.62 V, slow and 125 C, which both ss_hot and
+ss_hot_lowres are. At ss_hot_lowres the 30 samples read 0.57 to 0.80 dB, and mean plus three sigma
+was 0.85 dB against 0.6 dB (`signoff sim signoff/aitenna.toml imbalance --samples 30`), while ss_hot
+read 0.35 dB. The nominal 900 MHz balance on the schematic moved from 0.08 dB at ss_hot to 0.61 dB at
+ss_hot_lowres. Two causes were found in schematic runs of all five corners. The coupling divider of
+C_C against the capacitance at gcs loses more at low MIM. With the CS replica cut from 54 to 45
+mirror fingers, so that a CS unit runs the 187.5 uA of a CG unit by mirror ratio, the spread between
+the two corners fell from 0.53 to 0.27 dB, and with C_C stacked as well to 0.18 dB. The two stages
+had run at 188 and 225 uA a unit, so their gm/Id moved differently with the corner.
+
+C_C is now a cap_mim_m3_2 stacked over each cap_mim_m3_1 plate, the CG and CS units run one current,
+and the balance is trimmed by the load counts. Six R_CG units of 12 um against 26 R_CS units give a
+step of 4 % in the load ratio. The landed schematic reads 0.00 dB at ss_hot and 0.07 dB at
+ss_hot_lowres, and mean plus three sigma is -0.34 and +0.36 dB.
+
+## Unit currents 9 % apart at equal mirror ratios
+
+The mirror ratios set 187.5 uA in every CG and CS unit, but an operating point of the schematic
+leaves at tt read 182 uA in a CG unit and 200 uA in a CS unit. Both errors come from the short
+channels. The CG sink units sit at about 0.23 V of Vds against 0.70 V on their diode-connected
+reference MRK, and at L = 0.25 um that loses 4 % of the current. The CS replica's cascodes see only
+vb_cs on their drains, 0.66 V less than the main cascodes, so their threshold is higher, nmid sits
+45 mV below nx, and the main CS units carry 5 % more than the replica. The CS replica now has 42
+mirror fingers instead of 45. The margins bench prints the current of a CG and of a CS unit at
+every corner: their ratio is 1.00 to 1.02 at tt and at the three corners at 1.62 V, and 1.08 at
+ff_cold, where the supply is 1.98 V.
+
+## Noise figure lost at the top of the band
+
+On the landed drawn core the noise figure at ss_hot_lowres was flat near 4.5 dB up to 500 MHz and
+4.87 dB at 1 GHz. The split at 1 GHz (`make noise-budget`) gave F - 1 = 2.07: CS 0.52, sink 0.42,
+R_CG 0.35, buffers 0.35, wiring 0.25, R_CS 0.08, CG 0.07. The changes were made from the largest
+terms at 1 GHz that the margins allowed, sized in schematic runs of every corner and the high-poly
+crossing and then run on the redrawn, extracted core. Each attempt below gives the extracted figures
+of `signoff sim signoff/aitenna.toml ac noise` at every corner and of the ac bench at the crossing
+(ff, 1.62 V, 125 C, high poly).
+
+1. C_C stacked on the landed sizes, R_B halved: NF 4.81 dB at ss_hot_lowres, S11 -11.24 dB at ss_hot,
+   gcs/rfin -0.53 dB at the low-MIM corners, and the balance 0.45 dB toward the CS path. The larger
+   C_C shows more of the capacitance at gcs to rfin, so S11 lost 0.3 to 0.4 dB everywhere.
+2. One current per unit by mirror ratio (45 CS replica fingers), the CG sink at L = 0.25 um over
+   10.2 um resistors, buffer sinks at L = 0.45 um, 300 um followers at 4.8 mA, 18 cascode units and
+   24 R_CS units: NF 4.51 dB, S11 -11.47 dB at ss_hot and -10.34 dB at the crossing, gcs/rfin
+   -0.51 dB at ff_cold. The shorter sink channel lowers the capacitance on the degenerated node,
+   the longer resistor lowers the sink's noise current, and the buffer sinks' lower transconductance
+   and the wider followers lower the buffer term. The cascodes at lower density lower the Miller
+   capacitance of the CS gates.
+3. 34 CS units under 17 cascodes with 23 R_CS units, to take capacitance off gcs and rfin: NF
+   4.55 dB, S11 -11.74 and -10.57 dB, gcs/rfin -0.49 dB. In this run the replica cascode had two
+   units instead of three, because of an editing slip in the bias schematic.
+4. The replica cascode at three units, and R_CG of six 12 um units against 27 R_CS units for a
+   finer trim: NF 4.61 dB, S11 -11.82 and -10.66 dB, gcs/rfin -0.49 dB. Every row of
+   `signoff run signoff/aitenna.toml` was met, with 35.8 mW at tt, but the unit currents were 182
+   and 200 uA (see the note above).
+5. The CS replica at 42 fingers, 26 R_CS units, buffers at 5.7 mA with 360 um followers: NF 4.60 dB
+   at ss_hot_lowres and 4.40 dB in the row nf_fast_hot, S11 -11.81 dB at ss_hot and -10.67 dB at
+   the crossing, gcs/rfin -0.485 dB at worst, 37.9 mW at tt. This is the design now.
+
+On the schematic leaves attempts 2 to 5 read 3.97, 4.02, 4.07 and 4.08 dB at ss_hot_lowres
+(`signoff sim --schematic`), so the extraction now adds about 0.5 dB where it added 0.63 dB.
+Attempt 1 was not run on the schematic.
+
+## Buffer sinks overlapping at a longer channel
+
+With the buffer sinks at L = 0.45 um, LVS found outp and outn shorted to the substrate. The script
+placed the sink units at a fixed pitch of 9.6 um, and 16 fingers at that length are 11.8 um wide, so
+neighbouring units overlapped. The pitch is now computed from the finger pitch that the kit's
+generator draws.
+
+## Load row longer than the main row
+
+With 6 R_CG and 26 R_CS units the load row is longer than the main row, and Magic and KLayout found
+the C_C bottom plate within 1.2 um of the load buses on m3. The script placed C_C after the main
+row's buses only. It now places C_C after the longest of the main row, the load row and the buffers.
+
+## Stacked C_C fed through a 35 ohm strip
+
+With the top plates stacked, the lower plates' top-plate contacts moved to one strip at their left
+edge, and rfin entered that strip from a bus only as wide as itself. Magic's resistance extraction
+then ran the current along the strip at the contact resistance, about 35 ohm in series with C_C
+against 0.1 ohm before, and gcs/rfin read -0.51 dB at ss_hot. The rfin feed now covers the upper
+half of the first plate's strip, which gives 0.1 to 0.2 ohm.

@@ -8,7 +8,7 @@ The picture shows the metal up to m4, and m5 (the `vss` plane and the upper plat
 
 ## Floorplan
 
-The transistor and resistor rows fill the left of the cell, and C_C sits right beside the main row. From top to bottom you find:
+The transistor and resistor rows fill the left of the cell, and C_C sits to their right, beyond the longest of the main row, the load row and the buffers. From top to bottom you find:
 
 - the upper `vss` bus and the CG sink, each degenerated unit below its own source resistor,
 - the `vb_sink` and `rfin` buses,
@@ -55,8 +55,8 @@ The CG and CS units sit in one row, with a shorted dummy at each end. Their orde
 
 | row | order (A = CG or R_CG, B = CS or R_CS, D = dummy) | centroids |
 |---|---|---|
-| main | `DBBBABBBBABBBBBABBBBABBBBABBBBABBBBBABBBBABBBD` | 22.5 and 22.5 |
-| load | `DBBBABBBBBBBABBADBBBBABBBBBBABBBD` | 16.0 and 16.0 |
+| main | `DBBBABBBBABBBBABBBBABBBBABBBBABBBBABBBBABBBD` | 21.5 and 21.5 |
+| load | `DBBBABBBBABBBBABBBBABBBBABBBBABBBD` | 16.5 and 16.5 |
 
 ## Rebuilding
 
@@ -75,7 +75,7 @@ $PYTHON_EXE doc/plot_layout.py
 
 The kit's MOS models have no gate resistance, and the leaf schematics carry none. Magic's extraction places the gate of each finger at the middle of its channel and adds the poly from there to each contact, the poly contact (152 ohm a cut) and the li and m1 above it. A CS finger (W = 4 um, L = 0.15 um) contacted at both ends extracts as 437 ohm, measured on one unit drawn alone, where a distributed line fed from both ends gives about 200 ohm. The extracted CS gate is therefore about twice the physical one. The source and drain strips likewise carry the diffusion contact (185 ohm a cut) and the via stack to their bus, so one CS finger sees about 29 ohm from its source to the `vss` bus.
 
-The table gives the resistance of each net between the points named, with equal current drawn at every terminal, in the netlist extracted by `signoff run signoff/aitenna_core.toml --only drc,lvs,pex`. Most of each figure lies inside the units.
+The table gives the resistance of each net between the points named, with equal current drawn at every terminal, in the netlist extracted by `signoff run signoff/aitenna_core.toml --only drc,lvs,pex`. It was read on the core as drawn before the present sizes (36 CS units, 40-finger followers, C_C of one MIM layer) and has not been read again since. Most of each figure lies inside the units.
 
 | net | from | to | resistance |
 |---|---|---|---|
@@ -92,8 +92,8 @@ The table gives the resistance of each net between the points named, with equal 
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 18.69 dB | 18.13 dB |
-| ss_hot_lowres | 17.69 dB | 17.13 dB |
-| ff_cold | 18.33 dB | 17.80 dB |
+| tt | 18.72 dB | 18.22 dB |
+| ss_hot_lowres | 17.96 dB | 17.40 dB |
+| ff_cold | 18.44 dB | 18.01 dB |
 
-Most of the difference is resistance. In copies of the extracted tt netlist run with the same deck, setting every wiring resistor to zero gave 18.66 dB, setting only those of `vss` to zero gave 18.39 dB, and only those of `rfin` and `gcs` 18.30 dB. The extracted netlist holds 2054 fF and 11244 resistors of wiring.
+Most of the difference is resistance. On the core as drawn before the present sizes, in copies of the extracted tt netlist run with the same deck, setting every wiring resistor to zero gave 18.66 dB against 18.13 dB, setting only those of `vss` to zero gave 18.39 dB, and only those of `rfin` and `gcs` 18.30 dB. That comparison has not been run on the present core. Its extracted netlist holds 2730 fF of wiring.
