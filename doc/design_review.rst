@@ -92,8 +92,9 @@ First review
    * - 13
      - Start-up takes 4.9 time constants of R_B and C_C.
      - minor
-     - R_B of about 29 kohm by a kit operating point (first written as 25 kohm), halved to about
-       15 kohm when C_C doubled (R3.3), so R_B C_C stays near 0.3 us.
+     - R_B of about 29 kohm (first written as 25 kohm), halved to about 15 kohm when C_C doubled
+       (R3.3), so R_B C_C stays near 0.3 us. Both values are from operating points of the kit's
+       resistor model alone, made while sizing and not kept.
      - row startup_enable (2.33 us at ss_hot).
    * - 14
      - One netlist per cell mixes schematic and extracted rows.
@@ -261,7 +262,8 @@ signoff/aitenna.toml`` on this tree unless another run is named.
        current of a CG unit, corrected for the short-channel mirror errors (doc/failures.md). N is
        set by the unit counts (8 CG, 34 CS) and the balance by the load counts (6 R_CG units of
        12 um against 26 R_CS units). The nominal 900 MHz balance is 0.00 dB at ss_hot and 0.07 dB
-       at ss_hot_lowres on the schematic, and -0.25 and -0.01 dB extracted.
+       at ss_hot_lowres on the schematic (``signoff sim signoff/aitenna.toml ac --schematic``), and
+       -0.25 and -0.01 dB extracted.
      - row imbalance at both corners; ``ac.balance_900_db`` at every corner;
        ``margins.unit_current_ratio`` at every corner (1.00 to 1.02, 1.08 at ff_cold).
    * - R3.5

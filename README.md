@@ -63,7 +63,7 @@ The noise figure is highest at 1 GHz, the top of the band. The CG and CS units r
 per unit (182 and 185 uA at tt, read by the margins bench), so the two paths track over the
 corners, and the balance is set by the load counts. Both slow, hot corners of the imbalance row,
 with high and with low poly and MIM, hold the nominal 900 MHz balance within 0.1 dB on the
-schematic.
+schematic (`signoff sim signoff/aitenna.toml ac --schematic`).
 
 `signoff run signoff/aitenna_core.toml` judges the drawn core: no DRC violation, LVS matching 127
 devices and 10 ports, and the planted layout fault caught by LVS. Its one row, the core's gain at

@@ -22,7 +22,7 @@ The mirror XMPG that feeds the CG replica has little voltage across it at 1.62 V
 
 The 10 kohm filter resistors are res_high_po_0p35 at L = 8 um. The CG gate must be an AC ground from 150 MHz up, so vg_cg carries the largest capacitor. The CS cell has its own 15 kohm in series with the CS gate, so vb_cs is only decoupled.
 
-The CS replica has the CS stage's 2:1 ratio of CS units to cascode units and carries 177 uA for each replica unit, which sets 185 uA in each CS unit of the LNA, the current of a CG unit (182 uA). The CG replica runs one CG unit at the CG stage's current a unit, so rfin follows the drop across R_x. vb_casc is the gate voltage of a diode at about twice the cascode's current density plus the drop across RA. It keeps a CS unit's Vds at least 0.20 V above its Vdsat at every corner (margins bench, row margin_cs).
+The CS replica has the CS stage's 2:1 ratio of CS units to cascode units and carries 177 uA for each replica unit, which sets 185 uA in each CS unit of the LNA, the current of a CG unit (182 uA). The replica current is from an operating point of the schematic leaves at tt, made while sizing and not kept, and the unit currents from the margins bench. The CG replica runs one CG unit at the CG stage's current a unit, so rfin follows the drop across R_x. vb_casc is the gate voltage of a diode at about twice the cascode's current density plus the drop across RA. It keeps a CS unit's Vds at least 0.20 V above its Vdsat at every corner (margins bench, row margin_cs).
 
 Note that the LNA's CS units run 5 % above the replica current, and the 42 mirror fingers of vb_cs are set for that. The replica cascode has much less voltage across it than the LNA's cascode, so the LNA's short cascode needs less gate voltage and its CS drain sits slightly higher.
 

@@ -132,7 +132,9 @@ The specification takes the mismatch run at 1.62 V, slow and 125 C, which both s
 ss_hot_lowres are. At ss_hot_lowres the 30 samples read 0.57 to 0.80 dB, and mean plus three sigma
 was 0.85 dB against 0.6 dB (`signoff sim signoff/aitenna.toml imbalance --samples 30`), while ss_hot
 read 0.35 dB. The nominal 900 MHz balance on the schematic moved from 0.08 dB at ss_hot to 0.61 dB at
-ss_hot_lowres. Two causes were found in schematic runs of all five corners. The coupling divider of
+ss_hot_lowres (`signoff sim signoff/aitenna.toml ac --schematic`). Two causes were found in schematic
+runs of all five corners, made with `signoff sim --schematic` in a sizing copy of the tree that is not
+kept. The coupling divider of
 C_C against the capacitance at gcs loses more at low MIM. With the CS replica cut from 54 to 45
 mirror fingers, so that a CS unit runs the 187.5 uA of a CG unit by mirror ratio, the spread between
 the two corners fell from 0.53 to 0.27 dB, and with C_C stacked as well to 0.18 dB. The two stages
@@ -141,12 +143,14 @@ had run at 188 and 225 uA a unit, so their gm/Id moved differently with the corn
 C_C is now a cap_mim_m3_2 stacked over each cap_mim_m3_1 plate, the CG and CS units run one current,
 and the balance is trimmed by the load counts. Six R_CG units of 12 um against 26 R_CS units give a
 step of 4 % in the load ratio. The landed schematic reads 0.00 dB at ss_hot and 0.07 dB at
-ss_hot_lowres, and mean plus three sigma is -0.34 and +0.36 dB.
+ss_hot_lowres (`signoff sim signoff/aitenna.toml ac --schematic`), and mean plus three sigma is
+-0.34 and +0.36 dB (`signoff run signoff/aitenna.toml`).
 
 ## Unit currents 9 % apart at equal mirror ratios
 
 The mirror ratios set 187.5 uA in every CG and CS unit, but an operating point of the schematic
-leaves at tt read 182 uA in a CG unit and 200 uA in a CS unit. Both errors come from the short
+leaves at tt read 182 uA in a CG unit and 200 uA in a CS unit (an ngspice deck with device probes,
+made while sizing and not kept; the margins bench now prints both currents). Both errors come from the short
 channels. The CG sink units sit at about 0.23 V of Vds against 0.70 V on their diode-connected
 reference MRK, and at L = 0.25 um that loses 4 % of the current. The CS replica's cascodes see only
 vb_cs on their drains, 0.66 V less than the main cascodes, so their threshold is higher, nmid sits
