@@ -87,7 +87,7 @@ table.
 measurement code, and runs `signoff run` on every configuration in signoff/. It is the test command
 that CI runs (`bash .ci/run`).
 
-A whole `bash .ci/run` took 537 s on this 8-core machine, in a fresh clone with an empty HOME
+A whole `bash .ci/run` took 586 s on this 8-core machine, in a fresh clone with an empty HOME
 (install, netlists, layout, 159 tests and both signoff runs with their planted faults), against the
 aim of 30 minutes.
 
