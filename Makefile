@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := ac noise power function
 PYTHON ?= python3
 
-.PHONY: all netlist layout bench plots crossings noise-budget test check clean
+.PHONY: all netlist layout model bench plots crossings noise-budget test check clean
 
 all: netlist bench
 
@@ -29,6 +29,23 @@ layout:
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aitenna_core.tcl < /dev/null
 	@test -s build/layout/aitenna_core.gds || { echo "the layout script wrote no GDS"; exit 1; }
+
+# real-number model in Verilator and Icarus, from the same sources
+MODEL_SOURCES := $(wildcard model/*.sv)
+MODEL_VERILATOR := build/model/verilator/aitenna_model
+MODEL_ICARUS := build/model/aitenna_model.vvp
+
+model: $(MODEL_VERILATOR) $(MODEL_ICARUS)
+
+# Verilator keeps the old binary when the generated C++ is unchanged, so touch it to mark it current
+$(MODEL_VERILATOR): $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	verilator --binary -j 1 --timescale 1ns/1ps --top-module aitenna_model_bench -Mdir $(@D) -o $(@F) $(MODEL_SOURCES)
+	@touch $@
+
+$(MODEL_ICARUS): $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -s aitenna_model_bench -o $@ $(MODEL_SOURCES)
 
 # main benches at the typical corner, then the table
 bench: netlist layout
@@ -117,7 +134,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # everything from source, then every configuration in full
-check: clean netlist layout test
+check: clean netlist layout model test
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
