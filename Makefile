@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN_BENCHES := ac noise power function
 PYTHON ?= python3
 
-.PHONY: all netlist layout model bench plots crossings noise-budget test check clean
+.PHONY: all netlist layout model bench plots crossings noise-budget iip2-check test check clean
 
 all: netlist bench
 
@@ -57,10 +57,17 @@ bench: netlist layout
 	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/aitenna.sim.$$bench/spec/table.md; done
 
 # datasheet curves at tt
-plots: netlist layout
+plots: netlist layout model
 	signoff sim signoff/aitenna.toml ac --corner tt
 	signoff sim signoff/aitenna.toml noise --corner tt
+	signoff sim signoff/aitenna.toml model --corner tt
 	$(PYTHON) doc/plot_curves.py
+	$(PYTHON) doc/plot_model.py
+
+# transistor two-tone IIP2 of the whole circuit against the model's at tt, outside CI
+iip2-check: netlist layout model
+	signoff sim benches/iip2_check.toml iip2 --corner tt
+	signoff sim benches/iip2_check.toml model_iip2 --corner tt --samples 0
 
 # shortest benches at the crossing corners, outside CI; a miss is printed, not fatal
 CROSSINGS := ff_hot_low ff_hot_high ss_cold_high ff_cold_high tt_high tt_low

@@ -1,0 +1,83 @@
+#!/usr/bin/env python3
+"""IIP2 of the real-number model at one mismatch sample."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError, emit, fail, progress  # noqa: E402
+from measure import model_blocks, model_fit, model_sim  # noqa: E402
+
+STEP = 10e-12
+
+# Two tones at each EMF level, 10 dB apart, then four common periods of 20 ns after settling
+LEVELS = (10e-3, 31.6e-3)
+SETTLE_STEPS = 500
+STEPS = SETTLE_STEPS + 8000
+SLOPE_RANGE = (1.9, 2.1)
+
+
+def block_runs(header, netlist, folder):
+    """a1 and poles from AC and a2 from one two-tone level, in one run so the sample holds."""
+    ac = folder / "block_ac.dat"
+    level = model_blocks.LEVELS[0]
+    tran = folder / "block_tran.dat"
+    control = model_blocks.ac_control(ac) + "\n" + model_blocks.tran_control([(level, tran)])
+    deck = folder / "block.sp"
+    model_blocks.write_deck(deck, "Aitenna core block runs for the model's IIP2",
+                            [header, netlist, model_blocks.ROOT / model_blocks.CORE],
+                            ".options reltol=1e-4 klu", control)
+    model_blocks.run_ngspice(deck, [ac, tran])
+
+    freq, nodes = model_blocks.read_ac(ac)
+    divider, pad, paths = model_blocks.fit_linear(freq, nodes)
+    polynomials = model_blocks.fit_polynomials(paths, {level: model_blocks.read_tran(tran)})
+    return model_blocks.parameters(divider, pad, paths, polynomials, 0.0), polynomials
+
+
+def levels(params, emf, folder):
+    """Output amplitudes of the differential tone at 450 MHz and the product at 100 MHz."""
+    run = model_sim.run("verilator", {**params, "dt_s": STEP, "steps": STEPS, "seed": 1,
+                                      "tone1_hz": model_fit.F1, "tone1_v": emf,
+                                      "tone2_hz": model_fit.F2, "tone2_v": emf},
+                        folder, f"iip2_{round(emf * 1e4)}")
+    count = STEPS - SETTLE_STEPS
+    t = run["step"][-count:] * STEP
+    values = model_fit.phasors(t, (run["outp"] - run["outn"])[-count:], model_fit.PRODUCTS)
+    amplitudes = dict(zip(model_fit.PRODUCTS, np.abs(values)))
+    return amplitudes[model_fit.F1], amplitudes[model_fit.IM2]
+
+
+def main():
+    try:
+        header, netlist, folder = model_blocks.environment()
+        params, polynomials = block_runs(header, netlist, folder)
+
+        low = levels(params, LEVELS[0], folder)
+        high = levels(params, LEVELS[1], folder)
+        iip2 = model_fit.intercept_dbm(LEVELS[0], *low, 2)
+        step_db = model_fit.available_dbm(LEVELS[1]) - model_fit.available_dbm(LEVELS[0])
+        slope = 20 * np.log10(high[1] / low[1]) / step_db
+        progress(f"IM2 at 100 MHz {low[1]:.4g} and {high[1]:.4g} V, slope {slope:.3f} dB/dB")
+
+        emit("iip2_dbm", iip2)
+        emit("iip2_high_dbm", model_fit.intercept_dbm(LEVELS[1], *high, 2))
+        emit("im2_slope", slope)
+        emit("cg_a2_per_v", params["cg_a2"])
+        emit("cs_a2_per_v", params["cs_a2"])
+        emit("cg_a2_angle_deg", polynomials["cg"]["a2_angle_deg"])
+        emit("cs_a2_angle_deg", polynomials["cs"]["a2_angle_deg"])
+        emit("path_gain_ratio", abs(params["cg_a1"] / params["cs_a1"]))
+        if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
+            raise MeasureError(f"IM2 grows {slope:.3g} dB/dB, outside {SLOPE_RANGE[0]} to "
+                               f"{SLOPE_RANGE[1]}, so this is not a second-order intercept")
+    except MeasureError as error:
+        return fail(error)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
