@@ -146,6 +146,8 @@ check: clean netlist layout model test
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -278,15 +278,18 @@ signoff/aitenna.toml`` on this tree unless another run is named.
      - A model with a linear input network and polynomials in v(rfin) reads IIP2 about 20 dB too
        high, and separate decks draw a sample's mismatch onto other devices.
      - serious
-     - Not built in this step. The model's polynomials are to be referred to the pin and fitted from
-       one ngspice run a sample.
-     - signoff/pending (model, model_verilator, model_icarus); the stretch row iip2_model is not
-       measured.
+     - The model's polynomials are referred to the pin and fitted from runs of the core driven from
+       the pin with both paths loaded, one ngspice run a sample (doc/model.md). The transistors'
+       two-tone IIP2 of the whole circuit at tt is +4.82 dBm, and the model's +4.82 dBm in the
+       model bench and +4.90 dBm in the model_iip2 bench at the nominal sample (``make iip2-check``).
+     - stretch row iip2_model at 60 samples (missed, +5.45 dBm worst); ``make iip2-check``.
    * - R3.7
      - Impulse invariance gives a 3.2 GHz pole 0.87 dB of excess gain at a 10 ps step.
      - minor
-     - Not built in this step. The poles are to be discretised by the prewarped bilinear transform.
-     - signoff/pending (model).
+     - Every section is discretised by the bilinear transform prewarped at its pole. Halving the
+       step from 10 to 5 ps moves the 500 MHz gain by -8.3e-4 dB.
+     - rows model_verilator and model_icarus (0.033 dB worst); tests/test_model_sim.py (the step
+       halving).
    * - R3.8
      - The input-match mechanism of the revised plan contradicted its own table: the CS, R_CS and
        buffer terms scale with the magnitude of 1 + Zs Yin squared, which grows only 3 to 6 % up
@@ -313,8 +316,9 @@ signoff/aitenna.toml`` on this tree unless another run is named.
      - A model fitted on the schematic core would spend the whole 0.5 dB, because the schematic reads
        0.46 to 0.70 dB more gain than the extraction.
      - minor
-     - Not built in this step. The model's block runs are to use the extracted core.
-     - signoff/pending (model_verilator, model_icarus).
+     - The model's block runs use the extracted core through $SIGNOFF_NETLIST, with the bias
+       schematic, as the whole-circuit rows do.
+     - rows model_verilator and model_icarus (0.013 to 0.033 dB).
 
 Later changes
 -------------
@@ -371,3 +375,67 @@ outside the design.
        figure was 4.87 dB at ss_hot_lowres, still above 4.8 dB, after three attempts. It is
        4.60 dB since the changes of R3.1 to R3.4 (doc/failures.md).
      - rows nf and power, ``make noise-budget`` on the extracted core.
+
+Findings of the model step
+--------------------------
+
+These findings come from the runs made while the model was built, and were not reviewed by anyone
+outside the design. The figures are from ``signoff run signoff/aitenna.toml`` on this tree unless
+another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Two real poles a path cannot hold the response from the pin, whose phase falls 45 degrees by
+       1 GHz while its magnitude rises. They missed by 0.4 dB at 500 MHz in a trial fit at tt.
+     - serious
+     - Each path's two poles are fitted as a pair with f0 and Q (Q 0.67 to 0.89, complex at every
+       corner), within 0.27 dB from 140 MHz to 1.05 GHz.
+     - rows model_verilator and model_icarus; ``model.fit_misfit_db`` at every corner.
+   * - M2
+     - KLU refuses .noise and cannot be switched off within an ngspice run, while the sparse solver
+       makes the transients about ten times slower, so one run cannot hold the AC, the transients
+       and the noise of a sample in useful time.
+     - minor
+     - The model bench runs the .noise in a second deck and refuses a header with mismatch on, so it
+       runs at the nominal corners only. The model_iip2 bench, which runs the samples, needs no noise
+       and keeps its AC and transient in one run.
+     - ``model.transistor_nf_500_db`` against ``model.model_nf_500_db`` (within 0.01 dB at every
+       corner).
+   * - M3
+     - A 10 ns two-tone window is whole periods of the even products only, and the unfitted
+       third-order products moved a2 by up to 0.3 % and a3 by up to 2.5 % (trial runs at tt, by hand).
+     - minor
+     - Every product to third order and the fourth-order products near the band are fitted
+       together.
+     - tests/test_model_fit.py (a known polynomial through a pole pair).
+   * - M4
+     - The CS path's a3 is 39 and 57 degrees off the real axis at ss_hot and ss_hot_lowres, so a
+       polynomial without memory cannot hold it.
+     - minor
+     - The model keeps each coefficient's in-phase part and prints its angle. No row uses a3.
+     - ``model.cs_a3_angle_deg`` and the other angles at every corner.
+   * - M5
+     - The model's IIP2 is +5.45 dBm at the worst mismatch sample against the +20 dBm of the stretch
+       row. The CS stage's own a2 sets it (the differential a2 is 70 to 88 % of the CS path's); the
+       cancellation removes the CG's.
+     - stretch
+     - Not changed in this step. Reaching +20 dBm needs the differential a2 14.6 dB (5.4 times)
+       smaller, with the CS path's a2 brought near the CG path's, for example by degenerating the CS
+       units, which costs noise figure.
+     - stretch row iip2_model (printed, gates nothing), and the project row iip2_model_stretch in
+       signoff/pending.
+   * - M6
+     - ngspice run by hand on signoff's header and netlist read 0.3 dB less gain than the same deck
+       inside signoff, which starts every run with its own .spiceinit (ngbehavior=hsa).
+     - minor
+     - Every block run of the model runs inside the command bench. No figure comes from the runs
+       made by hand.
+     - rows model_verilator and model_icarus.

@@ -33,9 +33,10 @@ The core (CG, CS and both buffers) is drawn, and the whole-circuit rows run on t
 the core extracted with resistance and capacitance and the bias block as a schematic. Every figure
 below is from `signoff run signoff/aitenna.toml` as `make check` runs it on this tree. The source
 column says whether a figure comes from the extracted core or from the schematic leaves with
-estimated wire loads. Because the bias block is not drawn yet, signoff itself prints every row as
-met or missed "on the schematic". No figure comes from the real-number model, which is not built
-yet. Rows that are not met stand in signoff/pending.
+estimated wire loads, or from the real-number model (doc/model.md), which is fitted at each corner
+and sample from block runs of the same extracted core. Because the bias block is not drawn yet,
+signoff itself prints every row as met or missed "on the schematic". Figures that are not met stand
+in signoff/pending, which `make check` prints at its end.
 
 | row | limit | worst | source | bench, corner | status |
 |---|---|---|---|---|---|
@@ -55,15 +56,24 @@ yet. Rows that are not met stand in signoff/pending.
 | margin_sink_cg, margin_buffer_sink, margin_cs, margin_casc, margin_replica_feed | at least 0.05 V | 0.056 V (replica feed) | schematic | margins, ss_hot_lowres | met |
 | nf_fast_hot | at most 4.8 dB | 4.40 dB | extracted | noise, ff at 1.62 V and 125 C | met |
 | s11_fast_hot | at most -10 dB | -12.27 dB | extracted | ac, ff at 1.62 V and 125 C | met |
-| model_verilator, model_icarus | at most 0.5 dB | | | | model not built |
+| model_verilator | at most 0.5 dB | 0.033 dB | model against extracted | model, ss_hot | met |
+| model_icarus | at most 0.5 dB | 0.033 dB | model against extracted | model, ss_hot | met |
 | nf_500 (stretch) | at most 3.5 dB | 3.30 dB | extracted | noise, tt | met, printed only |
-| iip2_model (stretch) | at least +20 dBm | | | | model not built |
+| iip2_model (stretch) | at least +20 dBm | +5.45 dBm | model | model_iip2, 30 samples at ss_hot and ss_hot_lowres | missed, printed only |
 
 The noise figure is highest at 1 GHz, the top of the band. The CG and CS units run one current
 per unit (182 and 185 uA at tt, read by the margins bench), so the two paths track over the
 corners, and the balance is set by the load counts. Both slow, hot corners of the imbalance row,
 with high and with low poly and MIM, hold the nominal 900 MHz balance within 0.1 dB on the
 schematic (`signoff sim signoff/aitenna.toml ac --schematic`).
+
+The model agrees with the transistors' gain at 500 MHz within 0.013 to 0.033 dB at the five
+corners, the same in Verilator and Icarus, and its noise figure at 500 MHz within 0.01 dB. Its IIP2
+at tt, +4.82 dBm in the model bench and +4.90 dBm in the model_iip2 bench, lies within 0.1 dB of the
+transistors' two-tone figure of the whole circuit, +4.82 dBm (`make iip2-check`).
+The IIP2 stretch row is missed: the CS stage's own second-order term sets it, and it stands in
+signoff/pending with its best figure. The second planted circuit fault opens one CS replica unit in
+the bias block, which moves the model's CS gain by 0.8 dB, and the imbalance row catches it.
 
 `signoff run signoff/aitenna_core.toml` judges the drawn core: no DRC violation, LVS matching 127
 devices and 10 ports, and the planted layout fault caught by LVS. Its one row, the core's gain at
@@ -83,8 +93,12 @@ table.
 
 `make layout` draws the core with Magic from layout/aitenna_core.tcl into build/layout.
 
-`make check` builds everything from source (netlists and layout), runs the pytest tests of the
-measurement code, and runs `signoff run` on every configuration in signoff/. It is the test command
+`make model` builds the real-number model into build/model, as a Verilator binary and an Icarus
+Verilog image from the same sources in model/.
+
+`make check` builds everything from source (netlists, layout and model), runs the pytest tests of
+the measurement code and the model, runs `signoff run` on every configuration in signoff/, and prints
+signoff/pending. It is the test command
 that CI runs (`bash .ci/run`).
 
 A whole `bash .ci/run` took 586 s on this 8-core machine, in a fresh clone with an empty HOME
@@ -99,12 +113,16 @@ corner, form and frequency. It runs outside CI.
 `make crossings` runs the shortest bench of each block at the crossing corners, once and outside
 CI (doc/crossings.md).
 
-`make plots` redraws the datasheet curves (doc/gain_s11_tt.png and doc/nf_tt.png) from runs at tt.
+`make plots` redraws the datasheet curves (doc/gain_s11_tt.png, doc/nf_tt.png and
+doc/model_gain_tt.png) from runs at tt.
+
+`make iip2-check` runs the transistors' two-tone IIP2 of the whole circuit at tt beside the model's,
+once and outside CI.
 
 ## Tools
 
-You need ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under $PDK_ROOT (sky130A), GNU
-make, Python 3 with the packages of requirements.txt (numpy, scipy, pytest and, for `make plots`,
+You need ngspice, xschem, Magic, Netgen, KLayout, Verilator 5, Icarus Verilog and the SKY130 PDK
+under $PDK_ROOT (sky130A), GNU make, Python 3 with the packages of requirements.txt (numpy, scipy, pytest and, for `make plots`,
 matplotlib), and the project's sign-off tool `signoff`. Only SIGNOFF PASS, the last line of
 `signoff run`, is signed off. SIGNOFF OPEN means that every failure is on the pending list, and is
 not a sign-off.
@@ -116,8 +134,9 @@ not a sign-off.
 | xschem/ | leaf schematics aitenna_bias, aitenna_cg, aitenna_cs, aitenna_buffer, the drawn cell's schematic aitenna_core with the leaves' symbols, and the xschemrc |
 | layout/ | the Magic Tcl script that draws aitenna_core |
 | spice/ | the top level aitenna with the estimated wire loads of the routes between the blocks |
-| benches/ | one ngspice deck a bench, the source and mixer-input fixtures, the leaf composition, and the configurations run outside CI (crossings, noise budget) |
-| measure/ | Python measurements run after the decks (noise figure, noise budget, IIP3, settling, tone gain) |
+| benches/ | one ngspice deck a bench, the model's command benches, the source and mixer-input fixtures, the leaf composition, the core and whole-circuit netlists of the model's runs, and the configurations run outside CI (crossings, noise budget, IIP2 check) |
+| model/ | the real-number SystemVerilog model, one module a block, and its bench |
+| measure/ | Python measurements run after the decks (noise figure, noise budget, IIP3, IIP2, settling, tone gain), the model's fit and its runner |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | datasheet, design review, layout, bias, crossing corners, design failures |
+| doc/ | datasheet, model, design review, layout, bias, crossing corners, design failures |

@@ -21,7 +21,10 @@ Every figure in the performance tables comes from `signoff run signoff/aitenna.t
 - schematic: the leaf cells composed with estimated wire loads (benches/leaves.spice), where the
   specification holds the row on the schematic (IIP3, imbalance, the baseline comparison) or the
   figure needs device probes (the margins).
-- model: none yet. The real-number model is not built, and its rows stand in signoff/pending.
+- model: the real-number SystemVerilog model (doc/model.md), fitted at each corner and sample from
+  block runs of the same extracted core with the bias schematic, and run in Verilator and Icarus
+  Verilog. Its figures come from the model and model_iip2 benches of the same signoff run, and
+  signoff prints them "on the schematic" for the same reason as the extracted rows.
 
 ## Ports
 
@@ -74,6 +77,9 @@ refers the CS noise up by its square.
 | NF at ff, 1.62 V, 125 C, low poly (row nf_fast_hot) | extracted | at most 4.8 dB | 4.40 dB |
 | S11 at ff, 1.62 V, 125 C, low poly (row s11_fast_hot) | extracted | at most -10 dB | -12.27 dB |
 | NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.30 dB |
+| model's gain error at 500 MHz, Verilator (row model_verilator) | model against extracted | at most 0.5 dB | 0.033 dB (ss_hot), 0.013 to 0.033 dB at the five corners |
+| model's gain error at 500 MHz, Icarus (row model_icarus) | model against extracted | at most 0.5 dB | 0.033 dB (ss_hot), the same as Verilator at every corner |
+| IIP2 of the model at the worst of 30 mismatch samples (stretch row iip2_model) | model | at least +20 dBm | +5.45 dBm at ss_hot (samples +5.45 to +5.74 dBm), +7.72 dBm at ss_hot_lowres (+7.72 to +8.31 dBm), missed |
 
 ### Balance and unit current
 
@@ -115,6 +121,51 @@ schematic column comes from `signoff sim signoff/aitenna.toml ac --schematic` an
 
 The two plots are drawn by doc/plot_curves.py (`make plots`) from `signoff sim` runs of the ac and
 noise benches at tt, on the extracted core.
+
+## Model against transistors
+
+The model bench fits the model at each corner from block runs of the extracted core and compares it
+with the whole circuit's own AC run at 500 MHz (doc/model.md). Every figure in this table is from
+that bench in `signoff run signoff/aitenna.toml`. The gains are from the pin. A path's two poles are
+a pair at f0 with quality factor Q, complex at every corner. The transistors' NF is from the block's
+.noise run at 500 MHz, and the model's from the output noise of a 2^19-step run, referred back
+through its gain.
+
+| figure | source | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| gain at 500 MHz (dB) | extracted | 18.41 | 18.30 | 17.59 | 17.99 | 18.19 |
+| gain at 500 MHz (dB) | model | 18.43 | 18.33 | 17.61 | 18.00 | 18.20 |
+| CG path a1 from the pin | model | 4.138 | 4.201 | 3.817 | 4.086 | 3.886 |
+| CS path a1 from the pin | model | -4.132 | -4.099 | -3.713 | -3.770 | -4.104 |
+| CG pole pair f0 (GHz), Q | model | 1.83, 0.75 | 1.75, 0.67 | 1.89, 0.75 | 1.86, 0.77 | 1.93, 0.82 |
+| CS pole pair f0 (GHz), Q | model | 2.04, 0.82 | 1.99, 0.73 | 2.10, 0.81 | 2.07, 0.83 | 2.10, 0.89 |
+| CG path a2 (1/V), a3 (1/V^2) | model | -6.2, -39 | -4.7, -50 | -1.3, -57 | -6.9, -53 | -5.5, -36 |
+| CS path a2 (1/V), a3 (1/V^2) | model | -21.2, -50 | -17.6, -34 | -11.3, 1.3 | -23.2, -75 | -20.4, -42 |
+| path balance at 500 MHz (dB) | model | -0.05 | 0.08 | 0.17 | 0.65 | -0.51 |
+| input-referred noise (nV/sqrt(Hz)) | model | 0.955 | 1.130 | 1.169 | 0.870 | 0.839 |
+| NF at 500 MHz (dB) | extracted | 3.30 | 4.14 | 4.33 | 2.89 | 2.74 |
+| NF at 500 MHz (dB) | model | 3.29 | 4.13 | 4.32 | 2.89 | 2.73 |
+| IIP2, nominal (dBm) | model | 4.82 | 5.45 | 7.76 | 4.37 | 5.14 |
+
+The transistors' two-tone IIP2 of the whole circuit at tt, 450 and 550 MHz at 12.5 and 25 mV EMF a
+tone, is +4.82 dBm with IM2 growing 2.00 dB per dB (`make iip2-check`, run once on this tree). The
+model reads +4.82 dBm at tt in the model bench, whose a2 is taken to zero amplitude from two levels,
+and +4.90 dBm in the model_iip2 bench at the nominal tt sample (the same `make iip2-check`), whose a2
+comes from the 25 mV level alone. The CS path's own a2 sets the figure. The CG path's a2
+referred to the pin is a third to an eighth of it, because the CG's nonlinear current is cancelled
+through the source, so the differential a2 (the CG path's less the CS path's) is 70 to 88 % of the
+CS path's alone.
+
+At the CS path's a3 at ss_hot and ss_hot_lowres, 39 and 57 degrees off the real axis, the stage
+shows memory that a polynomial cannot hold. The model keeps the in-phase part, and no figure of the
+model bench uses a3.
+
+![Model against transistors at tt](model_gain_tt.png)
+
+The curve is drawn by doc/plot_model.py (`make plots`) from the model bench's fit at tt, run in
+Verilator at ten frequencies, against the ac bench's sweep of the whole circuit. The model reads
+within 0.04 dB from 150 to 800 MHz, 0.09 dB low at 900 MHz and 0.18 dB low at 1 GHz, where the
+paths' fitted pairs lose the rise of the differential gain.
 
 ## Noise budget
 
