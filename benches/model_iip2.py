@@ -8,8 +8,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, emit, fail, progress  # noqa: E402
-from measure import model_blocks, model_fit, model_sim  # noqa: E402
+from measure import MeasureError, emit, fail  # noqa: E402
+from measure import iip2, model_blocks, model_fit, model_sim  # noqa: E402
 
 STEP = 10e-12
 
@@ -58,22 +58,12 @@ def main():
 
         low = levels(params, LEVELS[0], folder)
         high = levels(params, LEVELS[1], folder)
-        iip2 = model_fit.intercept_dbm(LEVELS[0], *low, 2)
-        step_db = model_fit.available_dbm(LEVELS[1]) - model_fit.available_dbm(LEVELS[0])
-        slope = 20 * np.log10(high[1] / low[1]) / step_db
-        progress(f"IM2 at 100 MHz {low[1]:.4g} and {high[1]:.4g} V, slope {slope:.3f} dB/dB")
-
-        emit("iip2_dbm", iip2)
-        emit("iip2_high_dbm", model_fit.intercept_dbm(LEVELS[1], *high, 2))
-        emit("im2_slope", slope)
         emit("cg_a2_per_v", params["cg_a2"])
         emit("cs_a2_per_v", params["cs_a2"])
         emit("cg_a2_angle_deg", polynomials["cg"]["a2_angle_deg"])
         emit("cs_a2_angle_deg", polynomials["cs"]["a2_angle_deg"])
         emit("path_gain_ratio", abs(params["cg_a1"] / params["cs_a1"]))
-        if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
-            raise MeasureError(f"IM2 grows {slope:.3g} dB/dB, outside {SLOPE_RANGE[0]} to "
-                               f"{SLOPE_RANGE[1]}, so this is not a second-order intercept")
+        iip2.report(LEVELS[0], low, LEVELS[1], high, SLOPE_RANGE)
     except MeasureError as error:
         return fail(error)
     return 0

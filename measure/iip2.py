@@ -26,6 +26,25 @@ def levels(path, column="vdiff"):
     return values[model_fit.F1], values[model_fit.IM2]
 
 
+def report(amplitude_low, low, amplitude_high, high, slope_range=SLOPE_RANGE):
+    """Print IIP2 at both levels and the IM2 slope between them, and refuse a wrong slope.
+
+    low and high are the (tone, product) output amplitudes at EMF amplitudes of one tone.
+    """
+    step_db = model_fit.available_dbm(amplitude_high) - model_fit.available_dbm(amplitude_low)
+    if step_db <= 0:
+        raise MeasureError("the high level must lie above the low level")
+    slope = 20 * math.log10(high[1] / low[1]) / step_db
+    progress(f"IM2 at 100 MHz {low[1]:.4g} and {high[1]:.4g} V, slope {slope:.3f} dB/dB")
+
+    emit("iip2_dbm", model_fit.intercept_dbm(amplitude_low, *low, 2))
+    emit("iip2_high_dbm", model_fit.intercept_dbm(amplitude_high, *high, 2))
+    emit("im2_slope", slope)
+    if not slope_range[0] <= slope <= slope_range[1]:
+        raise MeasureError(f"IM2 grows {slope:.3g} dB/dB, outside {slope_range[0]} to "
+                           f"{slope_range[1]}, so this is not a second-order intercept")
+
+
 def parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m measure.iip2",
@@ -46,20 +65,7 @@ def main(argv=None):
                 amplitudes.append(float(text))
             except ValueError:
                 raise MeasureError(f"amplitude '{text}' is not a number") from None
-        low = levels(args.low[0])
-        high = levels(args.high[0])
-        step_db = model_fit.available_dbm(amplitudes[1]) - model_fit.available_dbm(amplitudes[0])
-        if step_db <= 0:
-            raise MeasureError("the high level must lie above the low level")
-        slope = 20 * math.log10(high[1] / low[1]) / step_db
-        progress(f"IM2 at 100 MHz {low[1]:.4g} and {high[1]:.4g} V, slope {slope:.3f} dB/dB")
-
-        emit("iip2_dbm", model_fit.intercept_dbm(amplitudes[0], *low, 2))
-        emit("iip2_high_dbm", model_fit.intercept_dbm(amplitudes[1], *high, 2))
-        emit("im2_slope", slope)
-        if not SLOPE_RANGE[0] <= slope <= SLOPE_RANGE[1]:
-            raise MeasureError(f"IM2 grows {slope:.3g} dB/dB, outside {SLOPE_RANGE[0]} to "
-                               f"{SLOPE_RANGE[1]}, so this is not a second-order intercept")
+        report(amplitudes[0], levels(args.low[0]), amplitudes[1], levels(args.high[0]))
     except MeasureError as error:
         return fail(error)
     return 0
