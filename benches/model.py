@@ -14,12 +14,7 @@ from measure import MeasureError, emit, fail, progress  # noqa: E402
 from measure import model_blocks, model_fit, model_sim  # noqa: E402
 
 TONE_HZ = 500e6
-TONE_EMF = 1e-3
-STEP = 10e-12
-
-# Tone run: 5 ns to settle, then 20 periods
-SETTLE_STEPS = 500
-TONE_STEPS = SETTLE_STEPS + 4000
+STEP = model_blocks.MODEL_STEP
 
 # Noise run, and the band around 500 MHz over which its density, referred to the input bin by bin, is
 # averaged; 2^19 steps in 2048-step segments give about 2 % of scatter
@@ -28,9 +23,8 @@ NOISE_SEGMENT = 2048
 NOISE_BAND = (300e6, 700e6)
 SEED = 1
 
-# Two-tone run of the model for its IIP2, four common periods after settling
+# EMF of each tone in the model's two-tone run for its IIP2
 IIP2_EMF = 10e-3
-IIP2_STEPS = SETTLE_STEPS + 8000
 
 
 def block_runs(header, netlist, folder):
@@ -86,24 +80,6 @@ def whole_circuit(header, netlist, folder):
     return 20 * math.log10(abs((nodes["outp"][index] - nodes["outn"][index]) / nodes["pin"][index]))
 
 
-def tone(run, name, frequency, periods_steps):
-    """Phasor of one model signal at a frequency over the last steps of a run."""
-    t = run["step"][-periods_steps:] * STEP
-    return complex(model_fit.phasors(t, run[name][-periods_steps:], [frequency])[0])
-
-
-def model_gain(simulator, params, folder):
-    """Gain from the pin at 500 MHz, read from a tone run of the model."""
-    run = model_sim.run(simulator, {**params, "dt_s": STEP, "steps": TONE_STEPS, "seed": SEED,
-                                    "tone1_hz": TONE_HZ, "tone1_v": TONE_EMF, "tone2_hz": model_fit.F2,
-                                    "tone2_v": 0, "noise_v2_hz": 0}, folder, f"tone_{simulator}")
-    count = TONE_STEPS - SETTLE_STEPS
-    vdiff = {"step": run["step"], "vdiff": run["outp"] - run["outn"]}
-    out = tone(vdiff, "vdiff", TONE_HZ, count)
-    pin = tone(run, "pin", TONE_HZ, count)
-    return 20 * math.log10(abs(out / pin))
-
-
 def model_noise_figure(params, folder):
     """NF at 500 MHz from the model's output noise, referred to the source by the fitted gain."""
     run = model_sim.run("verilator", {**params, "dt_s": STEP, "steps": NOISE_STEPS, "seed": SEED,
@@ -118,19 +94,6 @@ def model_noise_figure(params, folder):
     return 10 * math.log10(model_fit.noise_factor(referred))
 
 
-def model_iip2(params, folder):
-    """IIP2 of the model from two tones at 450 and 550 MHz."""
-    run = model_sim.run("verilator", {**params, "dt_s": STEP, "steps": IIP2_STEPS, "seed": SEED,
-                                      "tone1_hz": model_fit.F1, "tone1_v": IIP2_EMF,
-                                      "tone2_hz": model_fit.F2, "tone2_v": IIP2_EMF,
-                                      "noise_v2_hz": 0}, folder, "iip2_verilator")
-    count = IIP2_STEPS - SETTLE_STEPS
-    t = run["step"][-count:] * STEP
-    values = model_fit.phasors(t, (run["outp"] - run["outn"])[-count:], model_fit.PRODUCTS)
-    levels = dict(zip(model_fit.PRODUCTS, np.abs(values)))
-    return model_fit.intercept_dbm(IIP2_EMF, levels[model_fit.F1], levels[model_fit.IM2], 2)
-
-
 def main():
     try:
         header, netlist, folder = model_blocks.environment()
@@ -143,11 +106,13 @@ def main():
 
         gains = {}
         for simulator in ("verilator", "icarus"):
-            gains[simulator] = model_gain(simulator, params, folder)
+            gains[simulator] = model_blocks.model_gain_db(simulator, params, TONE_HZ, folder,
+                                                          f"tone_{simulator}")
             progress(f"{simulator}: {gains[simulator]:.4f} dB from the pin, "
                      f"transistors {transistor_db:.4f} dB")
         nf_model = model_noise_figure(params, folder)
-        iip2 = model_iip2(params, folder)
+        tone, product = model_blocks.model_two_tone(params, IIP2_EMF, folder, "iip2_verilator")
+        iip2 = model_fit.intercept_dbm(IIP2_EMF, tone, product, 2)
         _, cg, cs = model_blocks.model_response(params, TONE_HZ)
 
         emit("verilator_error_db", abs(gains["verilator"] - transistor_db))

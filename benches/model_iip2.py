@@ -4,19 +4,13 @@
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError, emit, fail  # noqa: E402
-from measure import iip2, model_blocks, model_fit, model_sim  # noqa: E402
+from measure import iip2, model_blocks  # noqa: E402
 
-STEP = 10e-12
-
-# Two tones at each EMF level, 10 dB apart, then four common periods of 20 ns after settling
+# EMF of each tone at the two levels of the model's run, 10 dB apart
 LEVELS = (10e-3, 31.6e-3)
-SETTLE_STEPS = 500
-STEPS = SETTLE_STEPS + 8000
 SLOPE_RANGE = (1.9, 2.1)
 
 
@@ -38,26 +32,13 @@ def block_runs(header, netlist, folder):
     return model_blocks.parameters(divider, pad, paths, polynomials, 0.0), polynomials
 
 
-def levels(params, emf, folder):
-    """Output amplitudes of the differential tone at 450 MHz and the product at 100 MHz."""
-    run = model_sim.run("verilator", {**params, "dt_s": STEP, "steps": STEPS, "seed": 1,
-                                      "tone1_hz": model_fit.F1, "tone1_v": emf,
-                                      "tone2_hz": model_fit.F2, "tone2_v": emf},
-                        folder, f"iip2_{round(emf * 1e4)}")
-    count = STEPS - SETTLE_STEPS
-    t = run["step"][-count:] * STEP
-    values = model_fit.phasors(t, (run["outp"] - run["outn"])[-count:], model_fit.PRODUCTS)
-    amplitudes = dict(zip(model_fit.PRODUCTS, np.abs(values)))
-    return amplitudes[model_fit.F1], amplitudes[model_fit.IM2]
-
-
 def main():
     try:
         header, netlist, folder = model_blocks.environment()
         params, polynomials = block_runs(header, netlist, folder)
 
-        low = levels(params, LEVELS[0], folder)
-        high = levels(params, LEVELS[1], folder)
+        low, high = (model_blocks.model_two_tone(params, emf, folder, f"iip2_{round(emf * 1e4)}")
+                     for emf in LEVELS)
         emit("cg_a2_per_v", params["cg_a2"])
         emit("cs_a2_per_v", params["cs_a2"])
         emit("cg_a2_angle_deg", polynomials["cg"]["a2_angle_deg"])

@@ -420,7 +420,8 @@ another run is named.
      - The CS path's a3 is 39 and 57 degrees off the real axis at ss_hot and ss_hot_lowres, so a
        polynomial without memory cannot hold it.
      - minor
-     - The model keeps each coefficient's in-phase part and prints its angle. No row uses a3.
+     - The model keeps each coefficient's in-phase part and prints its angle. No row uses a3. An a2
+       more than 45 degrees off the axis fails the fit (its angles are 0.3 to 11 degrees).
      - ``model.cs_a3_angle_deg`` and the other angles at every corner.
    * - M5
      - The model's IIP2 is +5.45 dBm at the worst mismatch sample against the +20 dBm of the stretch

@@ -1,6 +1,5 @@
 """Datasheet curve of the model's gain against the transistors' at tt."""
 
-import math
 import sys
 import tempfile
 from pathlib import Path
@@ -12,26 +11,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure import MeasureError, model_fit, model_sim, wrdata
+from measure import MeasureError, model_blocks, wrdata
 
 RUNS = Path("build/signoff/aitenna.sim.{bench}/spec/{bench}/tt")
 STAMP = {"Software": "doc/plot_model.py (make plots), from signoff sim signoff/aitenna.toml at tt"}
 FREQUENCIES = (150e6, 200e6, 300e6, 400e6, 500e6, 600e6, 700e6, 800e6, 900e6, 1000e6)
-STEP = 10e-12
-SETTLE = 1000
-PERIODS = 20
-
-
-def model_gain_db(params, frequency, folder):
-    """Gain from the pin of a small tone through the Verilator model."""
-    count = int(round(PERIODS / frequency / STEP))
-    run = model_sim.run("verilator", {**params, "dt_s": STEP, "steps": SETTLE + count,
-                                      "tone1_hz": frequency, "tone1_v": 1e-3, "tone2_v": 0,
-                                      "noise_v2_hz": 0}, folder, f"gain_{round(frequency / 1e6)}")
-    t = run["step"][-count:] * STEP
-    out = model_fit.phasors(t, (run["outp"] - run["outn"])[-count:], [frequency])[0]
-    pin = model_fit.phasors(t, run["pin"][-count:], [frequency])[0]
-    return 20 * math.log10(abs(out / pin))
 
 
 # read the fitted parameters and the transistors' sweep
@@ -48,9 +32,17 @@ print("plotting from", fitted, "and the ac bench", file=sys.stderr)
 # sweep the model
 with tempfile.TemporaryDirectory() as folder:
     try:
-        gains = [model_gain_db(params, frequency, Path(folder)) for frequency in FREQUENCIES]
+        gains = [model_blocks.model_gain_db("verilator", params, frequency, Path(folder),
+                                            f"gain_{round(frequency / 1e6)}")
+                 for frequency in FREQUENCIES]
     except MeasureError as error:
         raise SystemExit(f"model run failed: {error}")
+
+# print the model's error at each frequency
+transistors = np.interp(FREQUENCIES, ac["frequency"], ac["gain_db"])
+print("frequency (MHz)  model (dB)  transistors (dB)  model - transistors (dB)")
+for frequency, gain, reference in zip(FREQUENCIES, gains, transistors):
+    print(f"{frequency / 1e6:15.0f}  {gain:10.3f}  {reference:16.3f}  {gain - reference:24.3f}")
 
 # gain from the pin, model and transistors
 figure, axis = plt.subplots(figsize=(5, 3.2), dpi=100)

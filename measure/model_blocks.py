@@ -1,5 +1,6 @@
 """Block runs of the core and the model's parameters from them."""
 
+import math
 import os
 import re
 import subprocess
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, progress, wrdata
-from measure import model_fit
+from measure import model_fit, model_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "benches/model_core.spice"
@@ -21,6 +22,15 @@ TRAN = "tran 20p 13n 0 20p"
 WINDOW = 10e-9
 
 AC = "ac dec 20 100e6 2e9"
+
+# Largest angle off the real axis that a fitted a2 may show
+A2_ANGLE_LIMIT_DEG = 45
+
+# Model runs: time step, steps to settle before a tone is read, and the two-tone window of four
+# 20 ns common periods
+MODEL_STEP = 10e-12
+MODEL_SETTLE = 500
+TWO_TONE_STEPS = 8000
 NODES = ("emf", "pin", "rfin", "outp", "outn")
 
 OUTPUT_SETTINGS = """set num_threads=1
@@ -157,6 +167,13 @@ def fit_polynomials(paths, levels):
                 coefficients[name] = model_fit.small_signal(values[0], values[1], *amplitudes)
             coefficients[f"{name}_angle_deg"] = max(angle for _, angle in parts)
         result[path] = coefficients
+
+        # Refuse an a2 far off the real axis, because the IIP2 of the model rests on it
+        if coefficients["a2_angle_deg"] > A2_ANGLE_LIMIT_DEG:
+            raise MeasureError(
+                f"{path} a2 lies {coefficients['a2_angle_deg']:.3g} degrees off the real axis, "
+                f"more than {A2_ANGLE_LIMIT_DEG} degrees, so a polynomial without memory cannot "
+                "hold the second-order product")
     return result
 
 
@@ -183,3 +200,30 @@ def model_response(params, freq):
     cg = params["cg_a1"] * model_fit.second_order(freq, params["cg_f0_hz"], params["cg_q"])
     cs = params["cs_a1"] * model_fit.second_order(freq, params["cs_f0_hz"], params["cs_q"])
     return divider, cg, cs
+
+
+def model_gain_db(simulator, params, frequency, folder, name, periods=20):
+    """Gain from the pin of a 1 mV EMF tone through the model, read over whole periods."""
+    count = int(round(periods / frequency / MODEL_STEP))
+    run = model_sim.run(simulator, {**params, "dt_s": MODEL_STEP, "steps": MODEL_SETTLE + count,
+                                    "seed": 1, "tone1_hz": frequency, "tone1_v": 1e-3,
+                                    "tone2_hz": model_fit.F2, "tone2_v": 0, "noise_v2_hz": 0},
+                        folder, name)
+    t = run["step"][-count:] * MODEL_STEP
+    out = model_fit.phasors(t, (run["outp"] - run["outn"])[-count:], [frequency])[0]
+    pin = model_fit.phasors(t, run["pin"][-count:], [frequency])[0]
+    return 20 * math.log10(abs(out / pin))
+
+
+def model_two_tone(params, emf, folder, name):
+    """Differential output amplitudes of the 450 MHz tone and the 100 MHz product in Verilator."""
+    run = model_sim.run("verilator", {**params, "dt_s": MODEL_STEP,
+                                      "steps": MODEL_SETTLE + TWO_TONE_STEPS, "seed": 1,
+                                      "tone1_hz": model_fit.F1, "tone1_v": emf,
+                                      "tone2_hz": model_fit.F2, "tone2_v": emf, "noise_v2_hz": 0},
+                        folder, name)
+    t = run["step"][-TWO_TONE_STEPS:] * MODEL_STEP
+    values = model_fit.phasors(t, (run["outp"] - run["outn"])[-TWO_TONE_STEPS:],
+                               model_fit.PRODUCTS)
+    amplitudes = dict(zip(model_fit.PRODUCTS, np.abs(values)))
+    return amplitudes[model_fit.F1], amplitudes[model_fit.IM2]

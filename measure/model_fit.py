@@ -42,12 +42,6 @@ def second_order(freq, f0_hz, q):
     return 1 / (1 + ratio / q + ratio ** 2)
 
 
-def poles_hz(f0_hz, q):
-    """Both poles of S2 in Hz, as complex numbers with negative real parts."""
-    root = np.sqrt(complex(1 / (4 * q * q) - 1))
-    return (f0_hz * (-1 / (2 * q) + root), f0_hz * (-1 / (2 * q) - root))
-
-
 def _in_band(freq, response, band):
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)

@@ -71,13 +71,6 @@ def test_two_pole_fit_finds_known_poles_and_sign(a1, f0, q):
     assert fit["misfit_db"] < 1e-6
 
 
-def test_real_poles_below_half_q():
-    first, second = model_fit.poles_hz(3e9, 0.3)
-
-    assert first.imag == 0 and second.imag == 0
-    assert first.real * second.real == pytest.approx(9e18, rel=1e-9)
-
-
 def test_one_real_pole_response_at_its_pole():
     # S1 with its zero far away is one pole, 3 dB down at the pole
     value = model_fit.first_order(1e9, 1e15, 1e9)
@@ -119,6 +112,17 @@ def test_polynomial_catches_the_wrong_section():
 
     assert right["a2"] == pytest.approx(2.0, rel=1e-6)
     assert abs(wrong["a2"] - 2.0) > 0.5
+
+
+def test_a2_in_quadrature_fails():
+    table_pin = {frequency: 25e-3 for frequency in model_fit.PRODUCTS}
+    table_out = dict(table_pin)
+    table_out[model_fit.IM2] = 1j * 25e-3 ** 2
+    paths = {path: {"f0_hz": 1e15, "q": 1.0} for path in ("cg", "cs")}
+
+    with pytest.raises(MeasureError, match="off the real axis"):
+        model_blocks.fit_polynomials(paths, {25e-3: {"pin": table_pin, "outp": table_out,
+                                                     "outn": table_out}})
 
 
 def test_small_signal_removes_a_square_law_error():

@@ -163,9 +163,10 @@ model bench uses a3.
 ![Model against transistors at tt](model_gain_tt.png)
 
 The curve is drawn by doc/plot_model.py (`make plots`) from the model bench's fit at tt, run in
-Verilator at ten frequencies, against the ac bench's sweep of the whole circuit. The model reads
-within 0.04 dB from 150 to 800 MHz, 0.09 dB low at 900 MHz and 0.18 dB low at 1 GHz, where the
-paths' fitted pairs lose the rise of the differential gain.
+Verilator at ten frequencies, against the ac bench's sweep of the whole circuit, and the script
+prints the difference at each frequency. The model reads within 0.04 dB from 150 to 800 MHz, 0.09 dB
+low at 900 MHz and 0.18 dB low at 1 GHz, where the paths' fitted pairs lose the rise of the
+differential gain.
 
 ## Noise budget
 

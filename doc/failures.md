@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, and the last six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners.
+Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, the next six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners, and the last five from building the real-number model.
 
 ## CG gain 2.4 dB low with the gate on a bare replica
 
@@ -230,8 +230,9 @@ made by hand.
 A fit of each path from the pin to a gain and two real poles missed the AC run by 0.4 dB at 500 MHz
 at tt. The path's phase falls 45 degrees by 1 GHz while its magnitude rises, which real poles cannot
 give, because the bond wire and pad form a resonance with the input capacitance near 2 to 3 GHz. The
-two poles of each path are now fitted as a pair with f0 and Q, which may be complex; the pairs have
-Q 0.67 to 0.89 at the five corners and the fit is within 0.27 dB from 140 MHz to 1.05 GHz.
+two poles of each path are now fitted as a pair with f0 and Q, which may be complex. In
+`signoff run signoff/aitenna.toml` the pairs have Q 0.67 to 0.89 at the five corners, and the fit is
+within 0.27 dB from 140 MHz to 1.05 GHz (`model.fit_misfit_db`).
 
 ## IM2 read from a half period
 
@@ -243,8 +244,20 @@ and 1200 MHz are now fitted together, which brings both within 0.4 % of the 20 n
 
 ## A third-order coefficient off the real axis
 
-At ss_hot_lowres the CS path's a3 is small and 57 degrees off the real axis (1.3 in phase), because
-the CS stage's third-order terms nearly cancel there. The first fit refused any coefficient more than
+At ss_hot_lowres the CS path's a3 is small and 57 degrees off the real axis (1.3 in phase, model
+bench in `signoff run signoff/aitenna.toml`), because the CS stage's third-order terms nearly cancel
+there. The first fit refused any coefficient more than
 45 degrees off the axis, and the model bench failed at that corner. A polynomial without memory can
 only hold the in-phase part, so the fit now keeps that projection at every corner and the bench
-prints each coefficient's angle beside it.
+prints each coefficient's angle beside it. a2, on which the model's IIP2 rests, is still refused
+beyond 45 degrees; its angles are 0.3 to 11 degrees.
+
+## Model noise figure 0.3 dB low from one noise record
+
+The first model bench read the model's NF at 500 MHz as 2.98 dB at tt against 3.30 dB from the
+transistors' .noise run (`signoff sim signoff/aitenna.toml model --corner tt`). The output density
+was averaged over four Welch bins from 400 to 600 MHz of a 2^17-step record and divided by the gain
+at 500 MHz, so about 500 averages were left, and the fixed seed happened to fall 13 % low in those
+bins while the whole record's variance was right. The bench now runs 2^19 steps, refers each bin from
+300 to 700 MHz to the input through the fitted gain at that bin, and averages the referred density.
+The two figures agree within 0.01 dB at every corner.

@@ -75,7 +75,8 @@ the band are fitted together with a DC term and a ramp (measure/model_fit.py). F
 and a3 agree with a fit over a whole 20 ns period within 0.4 % (one trial run at tt, made by hand
 outside signoff and not kept). A coefficient
 keeps its in-phase part, the projection that a polynomial without memory can hold, and its angle
-off the real axis is printed beside it.
+off the real axis is printed beside it. An a2 more than 45 degrees off the axis fails the fit,
+because the model's IIP2 rests on it.
 
 The AC and transient runs of one sample stay in one ngspice run (alterparam, reset), because separate
 decks draw the sample's mismatch onto other devices. KLU makes the transients about ten times
