@@ -100,10 +100,11 @@ Verilog image from the same sources in model/.
 the measurement code and the model, runs `signoff run` on every configuration in signoff/, and prints
 signoff/pending. It is the test command that CI runs (`bash .ci/run`).
 
-A whole `bash .ci/run` took 992 s on this 8-core machine, in a fresh clone with an empty HOME
-(install, netlists, layout, the model's two builds, 262 tests and both signoff runs with their
-planted faults), against the aim of 30 minutes. Of it, the spec check of signoff/aitenna.toml, which
-holds the model benches, took 698 s.
+A whole `bash .ci/run` took 1037 s on this 8-core machine, in a fresh clone with an empty HOME and
+only the shared specification folder beside it, so the lock check ran (install, netlists, layout,
+the model's two builds, 262 tests and both signoff runs with their planted faults), against the aim
+of 30 minutes. Of it, the spec check of signoff/aitenna.toml, which holds the model benches, took
+756 s.
 
 `make noise-budget` prints the excess noise factor by block at 500 MHz and at 1 GHz, the top of the
 band, at tt and ss_hot_lowres. It runs the schematic leaves, the same leaves with the estimated
