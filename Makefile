@@ -1,6 +1,6 @@
 # Aitenna build and checks
 
-CELLS := aitenna_bias aitenna_cg aitenna_cs aitenna_buffer aitenna_core
+CELLS := aitenna_bias aitenna_cg aitenna_cs aitenna_buffer aitenna_core aitenna_biasgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -23,12 +23,19 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 # the core netlist carries its leaves, so it follows them
 build/xschem/aitenna_core.spice: xschem/aitenna_cg.sch xschem/aitenna_cs.sch xschem/aitenna_buffer.sch \
   xschem/aitenna_cg.sym xschem/aitenna_cs.sym xschem/aitenna_buffer.sym
+build/xschem/aitenna_biasgen.spice: xschem/aitenna_bias.sch xschem/aitenna_bias.sym
 
-# draw the core; a script that stops early leaves no GDS
+# draw the core, then the bias, whose script keeps the core's cells; a script that stops early leaves no GDS
+DRAWN := aitenna_core:aitenna_core aitenna_bias:aitenna_biasgen
+
 layout:
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/aitenna_core.tcl < /dev/null
-	@test -s build/layout/aitenna_core.gds || { echo "the layout script wrote no GDS"; exit 1; }
+	@for pair in $(DRAWN); do \
+	  script=$${pair%%:*}; cell=$${pair##*:}; \
+	  echo "drawing $$cell from layout/$$script.tcl"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$script.tcl < /dev/null || exit 1; \
+	  test -s build/layout/$$cell.gds || { echo "layout/$$script.tcl wrote no GDS"; exit 1; }; \
+	done
 
 # real-number model in Verilator and Icarus, from the same sources
 MODEL_SOURCES := $(wildcard model/*.sv)

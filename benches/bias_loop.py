@@ -1,13 +1,14 @@
 #!/usr/bin/env python3
 """Loop gain of the aitenna_bias constant-gm core."""
 
+import argparse
 import os
 import re
 import subprocess
 import sys
 
-CELL = "aitenna_bias"
-BREAK_INSTANCE = "XMN2"
+GATE_NET = "ng"
+SOURCE_NET = "ns"
 START = "1k"
 STOP = "10G"
 
@@ -32,7 +33,7 @@ def read_lines(path, depth=0):
     return lines
 
 
-def read_cell(path):
+def read_cell(path, cell):
     lines = read_lines(path)
 
     # join continuation lines
@@ -44,46 +45,57 @@ def read_cell(path):
             joined.append(line)
 
     starts = [i for i, line in enumerate(joined)
-              if re.match(rf"\.subckt\s+{CELL}\s", line, re.IGNORECASE)]
+              if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)]
     if len(starts) != 1:
-        fail(f"found {len(starts)} definitions of .subckt {CELL} in {path}")
+        fail(f"found {len(starts)} definitions of .subckt {cell} in {path}")
     begin = starts[0]
     for end in range(begin + 1, len(joined)):
         if re.match(r"\.ends\b", joined[end], re.IGNORECASE):
             return joined[begin:end + 1]
-    fail(f".subckt {CELL} has no .ends in {path}")
+    fail(f".subckt {cell} has no .ends in {path}")
 
 
-def break_loop(body):
-    """Expose the gate of BREAK_INSTANCE as loop_in and its driving net as a port."""
-    hits = [i for i, line in enumerate(body)
-            if line.split() and line.split()[0].upper() == BREAK_INSTANCE]
-    if len(hits) != 1:
-        fail(f"instance {BREAK_INSTANCE} found {len(hits)} times in {CELL}, expected exactly once")
-    index = hits[0]
-    fields = body[index].split()
-    drain, gate, source = fields[1], fields[2], fields[3]
-    if gate in (drain, source):
-        fail(f"{BREAK_INSTANCE} is diode-connected on {gate}, the loop can't be broken at its gate")
+def on_net(node, net):
+    """Whether a node belongs to a schematic net, also as an extracted piece (xbias_ng__a_12t3)."""
+    return re.search(rf"(^|_){net}(__|$)", node) is not None
 
-    # the driving net must be shared with the diode side
-    users = sum(1 for line in body[1:-1] if gate in line.split()[1:5])
-    if users < 2:
-        fail(f"net {gate} at the gate of {BREAK_INSTANCE} reaches no other device")
+
+def break_loop(body, cell):
+    """Move the gates of the degenerated side (gate on ng, source on ns) onto loop_in.
+
+    The cut is found by connection, so it holds for the leaf and for an extracted netlist,
+    whose devices are renumbered and split into fingers.
+    """
+    devices = [(i, line.split()) for i, line in enumerate(body[1:-1], 1)
+               if line.split() and line.split()[0][0].upper() in "XM" and len(line.split()) > 5]
+    cut = [(i, fields) for i, fields in devices
+           if on_net(fields[2], GATE_NET) and on_net(fields[3], SOURCE_NET)]
+    if not cut:
+        fail(f"no device in {cell} has its gate on {GATE_NET} and its source on {SOURCE_NET}")
+    others = [fields for i, fields in devices
+              if on_net(fields[2], GATE_NET) and not on_net(fields[3], SOURCE_NET)]
+    if not others:
+        fail(f"net {GATE_NET} at the cut reaches no other gate in {cell}")
+    drain, gate, source = cut[0][1][1], cut[0][1][2], cut[0][1][3]
+    if on_net(drain, GATE_NET):
+        fail(f"the cut device is diode-connected on {gate}, the loop can't be broken at its gate")
 
     header = body[0].split()
     if any("loop_in" in line.split() for line in body):
         fail("net name loop_in is already taken")
     if gate in header:
-        fail(f"net {gate} is a port of {CELL}")
-    fields[2] = "loop_in"
+        fail(f"net {gate} is a port of {cell}")
     broken = list(body)
-    broken[index] = " ".join(fields)
-    broken[0] = " ".join([header[0], f"{CELL}_loop"] + header[2:] + [gate, "loop_in"])
+    for i, fields in cut:
+        fields = list(fields)
+        fields[2] = "loop_in"
+        broken[i] = " ".join(fields)
+    broken[0] = " ".join([header[0], f"{cell}_loop"] + header[2:] + [gate, "loop_in"])
+    print(f"bias_loop: {len(cut)} devices with their gates on loop_in", flush=True)
     return broken, drain, source
 
 
-def write_deck(path, header, netlist, broken, drain, source):
+def write_deck(path, header, netlist, broken, drain, source, cell):
     vdd = os.environ["SIGNOFF_VDD"]
     deck = f"""aitenna_bias core loop gain
 .include {header}
@@ -92,12 +104,12 @@ def write_deck(path, header, netlist, broken, drain, source):
 
 * voltage injection copy
 vddv vddv 0 {vdd}
-xv vddv v_cg v_sink v_cs v_casc v_buf vddv 0 v_ret v_in {CELL}_loop
+xv vddv v_cg v_sink v_cs v_casc v_buf vddv 0 v_ret v_in {cell}_loop
 vprobe_v v_in v_ret dc 0 ac 1
 
 * current injection copy
 vddi vddi 0 {vdd}
-xi vddi i_cg i_sink i_cs i_casc i_buf vddi 0 i_ret i_in {CELL}_loop
+xi vddi i_cg i_sink i_cs i_casc i_buf vddi 0 i_ret i_in {cell}_loop
 vprobe_i i_in i_ret dc 0 ac 0
 iprobe_i 0 i_in dc 0 ac 1
 
@@ -130,6 +142,9 @@ echo "loop gain peak: $&peak"
 
 
 def main():
+    parser = argparse.ArgumentParser(description="positive loop gain of the constant-gm core")
+    parser.add_argument("--cell", default="aitenna_bias", help="the bias cell in $SIGNOFF_NETLIST")
+    cell = parser.parse_args().cell
     for name in ("SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if not os.environ.get(name):
             fail(f"{name} is not set")
@@ -139,12 +154,12 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     # build the probed netlist
-    print(f"bias_loop: corner {corner}, breaking {BREAK_INSTANCE} gate in {netlist}", flush=True)
-    body = read_cell(netlist)
-    broken, drain, source = break_loop(body)
+    print(f"bias_loop: corner {corner}, cutting {cell} at the gates on {GATE_NET} over {SOURCE_NET} in {netlist}", flush=True)
+    body = read_cell(netlist, cell)
+    broken, drain, source = break_loop(body, cell)
     deck = os.path.join(workdir, "bias_loop.sp")
-    write_deck(deck, header, os.path.abspath(netlist), broken, drain, source)
-    print(f"bias_loop: probe at the gate of {BREAK_INSTANCE}, deck {deck}", flush=True)
+    write_deck(deck, header, os.path.abspath(netlist), broken, drain, source, cell)
+    print(f"bias_loop: probe at {GATE_NET}, deck {deck}", flush=True)
 
     # run ngspice
     log = os.path.join(workdir, "bias_loop.log")

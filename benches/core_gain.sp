@@ -7,7 +7,7 @@ ven en 0 {vdd}
 vsource emf 0 dc 0 ac 1
 cblock emf board 1n
 rsource board rfin 50
-xbias en vg_cg vb_sink vb_cs vb_casc vb_buf vdd 0 aitenna_bias
+xbias en vg_cg vb_sink vb_cs vb_casc vb_buf vdd 0 aitenna_biasgen
 xcore rfin vg_cg vb_sink vb_cs vb_casc vb_buf outp outn vdd 0 aitenna_core
 xloadp outp vdd 0 aitenna_mixer_input
 xloadn outn vdd 0 aitenna_mixer_input

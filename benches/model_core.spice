@@ -11,7 +11,7 @@ ven en 0 {vdd}
 vtone1 emf mid dc 0 ac 1 sin(0 {tone} 450e6)
 vtone2 mid 0 dc 0 sin(0 {tone} 550e6)
 xsource emf pin rfin 0 aitenna_source
-xbias en vg_cg vb_sink vb_cs vb_casc vb_buf vdd 0 aitenna_bias
+xbias en vg_cg vb_sink vb_cs vb_casc vb_buf vdd 0 aitenna_biasgen
 xcore rfin vg_cg vb_sink vb_cs vb_casc vb_buf outp outn vdd 0 aitenna_core
 xloadp outp vdd 0 aitenna_mixer_input
 xloadn outn vdd 0 aitenna_mixer_input

@@ -1,4 +1,4 @@
-"""Render the core layout to doc/aitenna_core.png (run after make layout, with $PYTHON_EXE)."""
+"""Render a drawn cell to doc/CELL.png (run after make layout, with $PYTHON_EXE; the cell defaults to the core)."""
 
 import os
 import sys
@@ -7,15 +7,16 @@ import klayout.db as db
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = os.path.join(root, "build", "layout", "aitenna_core.gds")
-png = os.path.join(root, "doc", "aitenna_core.png")
+cell = sys.argv[1] if len(sys.argv) > 1 else "aitenna_core"
+gds = os.path.join(root, "build", "layout", f"{cell}.gds")
+png = os.environ.get("LAYOUT_PNG", os.path.join(root, "doc", f"{cell}.png"))
 properties = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
 if not os.path.exists(gds):
     sys.exit(f"no layout at {gds}; run make layout first")
 
 # layers shown: diffusion, poly, local interconnect, metals 1 to 4, MIM and deep n-well, with
-# m5, the vss plane and the upper plates of C_C, in outline only
+# m5 (the core's vss plane and upper C_C plates, the bias's plate straps) in outline only
 shown = {(65, 20), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (64, 18), (64, 20), (66, 13)}
 outlined = {(72, 20)}
 

@@ -336,7 +336,7 @@ def classify(device, neighbours):
     # Put fixtures in other, and name a device in a subcircuit of a leaf cell, which no rule reads
     if not device.leaf:
         return "other", not device.nested
-    if device.cell == "aitenna_bias":
+    if device.cell in ("aitenna_bias", "aitenna_biasgen"):
         return "other", True
     if device.cell == "aitenna_buffer":
         return "buffers", True

@@ -186,9 +186,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 240 -680 0 0 {name=RFG L=8 model=res_high_
 C {lab_pin.sym} 240 -710 0 0 {name=l89 lab=ncg}
 C {lab_pin.sym} 240 -650 0 0 {name=l90 lab=vg_cg}
 C {lab_pin.sym} 220 -680 0 0 {name=l91 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 -680 0 0 {name=CFG model=cap_mim_m3_1 W=72 L=72 MF=1 spiceprefix=X}
-C {lab_pin.sym} 340 -710 0 0 {name=l92 lab=vg_cg}
-C {lab_pin.sym} 340 -650 0 0 {name=l93 lab=vss}
 T {vb_sink: 250 uA (10 fingers) into one degenerated sink unit (10.2 um resistor), 1:6 to the CG sink} 500 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 -800 0 0 {name=MPK L=1 W=200 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -214,9 +211,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 640 -680 0 0 {name=RFK L=8 model=res_high_
 C {lab_pin.sym} 640 -710 0 0 {name=l105 lab=nsk}
 C {lab_pin.sym} 640 -650 0 0 {name=l106 lab=vb_sink}
 C {lab_pin.sym} 620 -680 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 -680 0 0 {name=CFK model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
-C {lab_pin.sym} 740 -710 0 0 {name=l108 lab=vb_sink}
-C {lab_pin.sym} 740 -650 0 0 {name=l109 lab=vss}
 T {vb_buf: 0.7 mA (2 x 14 fingers) into half a buffer-sink unit (40/0.45 um), 1:8 to each buffer} 900 -900 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 920 -800 0 0 {name=MPB1 L=1 W=280 nf=14 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -246,9 +240,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1040 -680 0 0 {name=RFB L=8 model=res_high
 C {lab_pin.sym} 1040 -710 0 0 {name=l122 lab=nbf}
 C {lab_pin.sym} 1040 -650 0 0 {name=l123 lab=vb_buf}
 C {lab_pin.sym} 1020 -680 0 0 {name=l124 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 -680 0 0 {name=CFB model=cap_mim_m3_1 W=51 L=51 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1140 -710 0 0 {name=l125 lab=vb_buf}
-C {lab_pin.sym} 1140 -650 0 0 {name=l126 lab=vss}
 T {vb_cs: 42 fingers into 6 replica units, about 185 uA a CS unit, the current of a CG unit; the balance is set by the load counts} 0 -330 0 0 0.25 0.25 {}
 T {Replica: 6 CS units under 3 cascode units, the 2:1 ratio of the CS stage, so nmid follows the CS drain} 0 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -230 0 0 {name=MPC1 L=1 W=180 nf=9 mult=1
@@ -363,9 +354,6 @@ C {lab_pin.sym} 640 -20 0 0 {name=l179 lab=nmid}
 C {lab_pin.sym} 600 10 0 0 {name=l180 lab=vb_cs}
 C {lab_pin.sym} 640 40 0 0 {name=l181 lab=vss}
 C {lab_pin.sym} 640 10 0 0 {name=l182 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -110 0 0 {name=CFC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 760 -140 0 0 {name=l183 lab=vb_cs}
-C {lab_pin.sym} 760 -80 0 0 {name=l184 lab=vss}
 T {vb_casc: 150 uA (6 fingers) into a 3 um cascode diode, about twice the current density of the cascode units, on RA} 0 110 0 0 0.25 0.25 {}
 T {RA drop of about 0.35 V keeps the CS drain at or above Vdsat + 0.1 V} 0 140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 220 0 0 {name=MPA L=1 W=120 nf=6 mult=1
@@ -388,9 +376,6 @@ C {sky130_fd_pr/res_high_po_2p85.sym} 40 440 0 0 {name=RA L=19 model=res_high_po
 C {lab_pin.sym} 40 410 0 0 {name=l193 lab=nra}
 C {lab_pin.sym} 40 470 0 0 {name=l194 lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l195 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 340 0 0 {name=CFA model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
-C {lab_pin.sym} 160 310 0 0 {name=l196 lab=vb_casc}
-C {lab_pin.sym} 160 370 0 0 {name=l197 lab=vss}
 T {pl: MNL copies the core current into MPL, twelve 20/1 um fingers, a sixth of the pg density, so the XMPG leg keeps 50 mV of Vds above Vdsat with vg_cg 0.2 V under the supply at 125 C} 0 -1160 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -1080 0 0 {name=MPL L=1 W=240 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -408,3 +393,79 @@ C {lab_pin.sym} 220 -1110 0 0 {name=l202 lab=pl}
 C {lab_pin.sym} 180 -1080 0 0 {name=l203 lab=ng}
 C {lab_pin.sym} 220 -1050 0 0 {name=l204 lab=vss}
 C {lab_pin.sym} 220 -1080 0 0 {name=l205 lab=vss}
+T {Filter capacitors as square MIM plates of at most 30 um, the largest that the kit's generator draws: CFG 9 x 24 um (10.4 pF), CFK and CFB 4 x 25.5 um, CFC and CFA 4 x 20 um} 1400 -800 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -680 0 0 {name=CFG1 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -710 0 0 {name=l300 lab=vg_cg}
+C {lab_pin.sym} 1400 -650 0 0 {name=l301 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -680 0 0 {name=CFG2 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -710 0 0 {name=l302 lab=vg_cg}
+C {lab_pin.sym} 1460 -650 0 0 {name=l303 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -680 0 0 {name=CFG3 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -710 0 0 {name=l304 lab=vg_cg}
+C {lab_pin.sym} 1520 -650 0 0 {name=l305 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -680 0 0 {name=CFG4 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 -710 0 0 {name=l306 lab=vg_cg}
+C {lab_pin.sym} 1580 -650 0 0 {name=l307 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 -680 0 0 {name=CFG5 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1640 -710 0 0 {name=l308 lab=vg_cg}
+C {lab_pin.sym} 1640 -650 0 0 {name=l309 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 -680 0 0 {name=CFG6 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 -710 0 0 {name=l310 lab=vg_cg}
+C {lab_pin.sym} 1700 -650 0 0 {name=l311 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -680 0 0 {name=CFG7 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 -710 0 0 {name=l312 lab=vg_cg}
+C {lab_pin.sym} 1760 -650 0 0 {name=l313 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 -680 0 0 {name=CFG8 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1820 -710 0 0 {name=l314 lab=vg_cg}
+C {lab_pin.sym} 1820 -650 0 0 {name=l315 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 -680 0 0 {name=CFG9 model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1880 -710 0 0 {name=l316 lab=vg_cg}
+C {lab_pin.sym} 1880 -650 0 0 {name=l317 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -560 0 0 {name=CFK1 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -590 0 0 {name=l318 lab=vb_sink}
+C {lab_pin.sym} 1400 -530 0 0 {name=l319 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -560 0 0 {name=CFK2 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -590 0 0 {name=l320 lab=vb_sink}
+C {lab_pin.sym} 1460 -530 0 0 {name=l321 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -560 0 0 {name=CFK3 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -590 0 0 {name=l322 lab=vb_sink}
+C {lab_pin.sym} 1520 -530 0 0 {name=l323 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -560 0 0 {name=CFK4 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 -590 0 0 {name=l324 lab=vb_sink}
+C {lab_pin.sym} 1580 -530 0 0 {name=l325 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -440 0 0 {name=CFB1 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -470 0 0 {name=l326 lab=vb_buf}
+C {lab_pin.sym} 1400 -410 0 0 {name=l327 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -440 0 0 {name=CFB2 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -470 0 0 {name=l328 lab=vb_buf}
+C {lab_pin.sym} 1460 -410 0 0 {name=l329 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -440 0 0 {name=CFB3 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -470 0 0 {name=l330 lab=vb_buf}
+C {lab_pin.sym} 1520 -410 0 0 {name=l331 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -440 0 0 {name=CFB4 model=cap_mim_m3_1 W=25.5 L=25.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 -470 0 0 {name=l332 lab=vb_buf}
+C {lab_pin.sym} 1580 -410 0 0 {name=l333 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -320 0 0 {name=CFC1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -350 0 0 {name=l334 lab=vb_cs}
+C {lab_pin.sym} 1400 -290 0 0 {name=l335 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -320 0 0 {name=CFC2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -350 0 0 {name=l336 lab=vb_cs}
+C {lab_pin.sym} 1460 -290 0 0 {name=l337 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -320 0 0 {name=CFC3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -350 0 0 {name=l338 lab=vb_cs}
+C {lab_pin.sym} 1520 -290 0 0 {name=l339 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -320 0 0 {name=CFC4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 -350 0 0 {name=l340 lab=vb_cs}
+C {lab_pin.sym} 1580 -290 0 0 {name=l341 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -200 0 0 {name=CFA1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -230 0 0 {name=l342 lab=vb_casc}
+C {lab_pin.sym} 1400 -170 0 0 {name=l343 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 -200 0 0 {name=CFA2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -230 0 0 {name=l344 lab=vb_casc}
+C {lab_pin.sym} 1460 -170 0 0 {name=l345 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 -200 0 0 {name=CFA3 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -230 0 0 {name=l346 lab=vb_casc}
+C {lab_pin.sym} 1520 -170 0 0 {name=l347 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 -200 0 0 {name=CFA4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1580 -230 0 0 {name=l348 lab=vb_casc}
+C {lab_pin.sym} 1580 -170 0 0 {name=l349 lab=vss}
