@@ -78,7 +78,7 @@ First review
      - The startup bench takes the enabled current from an operating point forced on, prints the
        run's whole length when the final current is more than 10 % away, and runs 16 us.
      - rows startup_enable and startup_supply, tests/test_measure_settle.py, and the planted fault
-       tests/faults/startup_device_open.patch.
+       tests/faults/startup_drain_on_gate.patch.
    * - 11
      - Buffer loss and output resistance were left out of the gain budget.
      - minor
@@ -271,9 +271,14 @@ signoff/aitenna.toml`` on this tree unless another run is named.
        that the margins bench probes and the instance that bias_loop cuts, and run the schematic
        rows on an extracted bias.
      - serious
-     - Not built in this step: the bias block is still a schematic. The drawn bias is to be an
-       xschem cell over the schematic leaf, as aitenna_core is over its leaves.
-     - signoff/pending (aitenna_core:spec:core_gain, which needs the drawn bias).
+     - The drawn bias is the xschem cell aitenna_biasgen over the schematic leaf, drawn by
+       layout/aitenna_bias.tcl. The top level, the core's row and the model's block runs use the
+       drawn cell, and the leaf composition keeps the leaf with its probes. bias_loop.py cuts the
+       core by connection (every gate on ng whose source is on ns), so the same script judges the
+       leaf and the extracted cell.
+     - rows mixer_on, margin_*, bias_loop, iip3, imbalance and nf_vs_baseline on the leaf; LVS of
+       aitenna_biasgen and its row bias_loop_drawn (``signoff run signoff/aitenna_biasgen.toml``);
+       tests/test_bias_loop.py.
    * - R3.6
      - A model with a linear input network and polynomials in v(rfin) reads IIP2 about 20 dB too
        high, and separate decks draw a sample's mismatch onto other devices.
@@ -282,7 +287,8 @@ signoff/aitenna.toml`` on this tree unless another run is named.
        the pin with both paths loaded, one ngspice run a sample (doc/model.md). The transistors'
        two-tone IIP2 of the whole circuit at tt is +4.82 dBm, and the model's +4.82 dBm in the
        model bench and +4.90 dBm in the model_iip2 bench at the nominal sample (``make iip2-check``).
-     - stretch row iip2_model at 60 samples (missed, +5.45 dBm worst); ``make iip2-check``.
+     - stretch row iip2_model at 60 samples (missed; +5.44 dBm at the worst of the 59 that the
+       bias layout step's clean-clone run read); ``make iip2-check``.
    * - R3.7
      - Impulse invariance gives a 3.2 GHz pole 0.87 dB of excess gain at a 10 ps step.
      - minor
@@ -440,3 +446,51 @@ another run is named.
      - Every block run of the model runs inside the command bench. No figure comes from the runs
        made by hand.
      - rows model_verilator and model_icarus.
+
+Findings of the bias layout step
+--------------------------------
+
+R4.5 came from the review of the second-order plan, B1 to B3 from the runs of this step
+(``signoff sim`` on the drawn bias and a clean-clone ``signoff run`` of every configuration).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.5
+     - With the drawn bias in the top level, faults that patch only the leaf schematic no longer
+       reach the startup rows, and the replica fault no longer moves the model's CS gain.
+     - serious
+     - Each circuit fault makes the same slip in the leaf schematic and in layout/aitenna_bias.tcl
+       and builds with ``make netlist layout``.
+     - the faults check of signoff/aitenna.toml (startup_enable and imbalance caught in the
+       clean-clone run).
+   * - B1
+     - The first drawing sensed every output on the channel track that also carries its mirror
+       current, and fed 2.5 mA along a 2 um vdd bus from one end. The outputs read up to 8.5 mV off
+       the leaf (vb_buf) and the whole circuit drew 39.33 mW at tt.
+     - serious
+     - Each diode that an output copies is sensed on a track of its own that carries no current,
+       and the vdd bus is 3 um wide on m3, m4 and m5. The outputs now read within 2.5 mV of the leaf
+       (vg_cg within 10.4 mV) and the power is 38.11 mW at tt.
+     - ``bias_drawn.error_*_mv`` (``signoff sim signoff/aitenna_biasgen.toml bias_drawn``); row
+       power.
+   * - B2
+     - The drawn bias draws 2.9 to 3.5 % less current than the leaf at the three corners of its
+       configuration. Nearly all of it is the 33 ohm that the extraction puts at each head of RS (a
+       1.74 kohm resistor), where the kit's resistor model already holds a head resistance.
+     - minor
+     - Not changed. The LNA's rows are met with it, and it is stated in doc/bias.md.
+     - ``bias_drawn.current_error_pct``; rows power, gain and nf on the extracted bias.
+   * - B3
+     - The kit's MIM generator draws plates of at most 30 um, so one 72 um filter capacitor cannot
+       be drawn as the leaf held it, and LVS compares plate sizes.
+     - minor
+     - The leaf's filter capacitors are square plates of at most 30 um with the same total area
+       (CFG nine of 24 um, CFK and CFB four of 25.5 um, CFC and CFA four of 20 um).
+     - LVS of aitenna_biasgen.

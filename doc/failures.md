@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, the next six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners, and the last five from building the real-number model.
+Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, the next six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners, the next five from building the real-number model, and the last four from drawing the bias block.
 
 ## CG gain 2.4 dB low with the gate on a bare replica
 
@@ -261,3 +261,42 @@ at 500 MHz, so about 500 averages were left, and the fixed seed happened to fall
 bins while the whole record's variance was right. The bench now runs 2^19 steps, refers each bin from
 300 to 700 MHz to the input through the fitted gain at that bin, and averages the referred density.
 The two figures agree within 0.01 dB at every corner.
+
+## Drawn bias outputs sensed on their current tracks
+
+The first extraction of the drawn bias raised the whole circuit's power at tt to 39.33 mW, over the
+39 mW that the plan keeps (`signoff sim signoff/aitenna.toml power --corner tt`). A copy of the
+configuration without the bias's layout key read 37.87 mW on the same tree. In the
+bias alone against its leaf (bench bias_drawn) vb_buf read 8.5 mV high, vb_casc 7.1 mV, vb_sink
+4.9 mV and vg_cg 6.6 mV low. Each filter resistor and output port sat on the channel track that
+carries its mirror current, 0.7 mA on nbf and 1.06 mA on vb_cs, so the output took the drop along
+the track and its m4 strap. The vdd bus, 2 um of m3 fed from one end, also dropped 8.8 mV along
+the mirror row. Each diode that an output copies is now sensed on a track of its own (NET.sense in
+the script), which carries no current and meets the diode's own bus segment, and the vdd bus is
+3 um wide on m3, m4 and m5. The outputs then read within 2.5 mV of the leaf except vg_cg (8.8 to
+10.4 mV low, with the reference current), and the power is 38.11 mW at tt in the clean-clone run.
+
+## Bias reference current 3 % low on the extraction
+
+After that fix the drawn bias still draws 2.9 to 3.5 % less current than its leaf at tt,
+ss_hot_lowres and ff_cold. A resistor-network solve of the extracted netlist gives 34.8 ohm between
+the sources of MN2 and the terminal of RS, of which 33.3 ohm is one resistor at the head of RS, the
+poly contacts that the extraction adds there. The other head gets the same. The kit's model of
+res_high_po already holds a head resistance of its own (rhead, about 115 ohm an end at 2.85 um
+width), so the extraction most likely counts the contacts twice, and RS reads about 67 ohm (3.8 %)
+high. The core's load resistors carry the same term. Nothing is changed for it, because every row
+is met on the extraction with it.
+
+## A small via4 writes no cut
+
+The first cap straps on m5 left every filter plate unconnected in LVS, although DRC passed. Magic
+draws a via4 as the metal overlap around its cut, so a 0.8 um square, the size of the cut, wrote no
+cut into the GDS. The straps now use 1.6 um via4 squares, painted after their metals, because metal
+painted over a via replaces it.
+
+## Narrow start-up device without a via
+
+LVS first found the drain and source of MSP (0.42/10 um) on nets of their own. The strip via was
+cut to the strip length less 0.24 um, 0.18 um for a 0.42 um strip, below the 0.26 um that a via1
+needs, so Magic wrote no cut. Every strip via is now at least 0.26 um long, centred on a strip that
+is shorter than the usual via.
