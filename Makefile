@@ -118,7 +118,7 @@ $(NOISE_BUDGET_GATE)/%.spice: build/xschem/%.spice
 # form of each configuration, as its table headings name it
 NOISE_BUDGET_FORM_noise_budget := schematic leaves
 NOISE_BUDGET_FORM_noise_budget_gate := schematic leaves with $(NOISE_BUDGET_RG_CS) ohm in series with the CS gates and $(NOISE_BUDGET_RG_CG) ohm with the CG gates
-NOISE_BUDGET_FORM_noise_budget_extracted := whole circuit with the extracted core and its wiring by net
+NOISE_BUDGET_FORM_noise_budget_extracted := whole circuit with the extracted core and bias and their wiring by net
 
 # simulate one noise-budget configuration at the corner of the loop and print a table a frequency, headed by corner, form and frequency
 noise_budget_run = echo "running benches/$(1).toml at $$corner"; \

@@ -14,17 +14,17 @@ passive-mixer input, a 1 pF MIM capacitor to a 10/0.15 um nfet_01v8 switch with 
 Every figure in the performance tables comes from `signoff run signoff/aitenna.toml`, run by
 `make check` on this tree, unless a column says otherwise. Each row states its source:
 
-- extracted: the top level `aitenna`, that is the schematic of the bias block with the drawn core
-  `aitenna_core` extracted by Magic with resistance and capacitance. Because the bias block is not
-  drawn yet, signoff prints these rows as met or missed "on the schematic", although the core in
-  them is the extracted layout.
+- extracted: the top level `aitenna`, that is the drawn core `aitenna_core` and the drawn bias
+  `aitenna_biasgen`, each extracted by Magic with resistance and capacitance, joined by the
+  estimated wire loads of the routes between them (spice/aitenna.spice). Signoff prints these rows
+  as met or missed on extracted layout.
 - schematic: the leaf cells composed with estimated wire loads (benches/leaves.spice), where the
   specification holds the row on the schematic (IIP3, imbalance, the baseline comparison) or the
-  figure needs device probes (the margins).
+  figure needs device probes (the margins, and the bias core's loop gain, whose leaf row cuts the
+  loop at the leaf's own devices).
 - model: the real-number SystemVerilog model (doc/model.md), fitted at each corner and sample from
-  block runs of the same extracted core with the bias schematic, and run in Verilator and Icarus
-  Verilog. Its figures come from the model and model_iip2 benches of the same signoff run, and
-  signoff prints them "on the schematic" for the same reason as the extracted rows.
+  block runs of the same extracted core and extracted bias, and run in Verilator and Icarus Verilog.
+  Its figures come from the model and model_iip2 benches of the same signoff run.
 
 ## Ports
 
