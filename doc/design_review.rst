@@ -244,7 +244,8 @@ signoff/aitenna.toml`` on this tree unless another run is named.
      - serious
      - The locked row runs at ss_hot and ss_hot_lowres. The balance was fixed at its causes (R3.3,
        R3.4).
-     - row imbalance at both corners: -0.34 dB at ss_hot and +0.36 dB at ss_hot_lowres.
+     - row imbalance at both corners: -0.30 to +0.30 dB at ss_hot and -0.15 to +0.35 dB at
+       ss_hot_lowres.
    * - R3.3
      - The CS coupling divider loses up to 1 dB extracted and moves with the MIM corner, and the CS
        noise is referred up by its square.
@@ -285,8 +286,8 @@ signoff/aitenna.toml`` on this tree unless another run is named.
      - serious
      - The model's polynomials are referred to the pin and fitted from runs of the core driven from
        the pin with both paths loaded, one ngspice run a sample (doc/model.md). The transistors'
-       two-tone IIP2 of the whole circuit at tt is +4.82 dBm, and the model's +4.82 dBm in the
-       model bench and +4.90 dBm in the model_iip2 bench at the nominal sample (``make iip2-check``).
+       two-tone IIP2 of the whole circuit at tt is +4.76 dBm, and the model's +4.79 dBm in the
+       model bench and +4.86 dBm in the model_iip2 bench at the nominal sample (``make iip2-check``).
      - stretch row iip2_model at 60 samples (missed; +5.44 dBm at the worst of the 59 that the
        bias layout step's clean-clone run read); ``make iip2-check``.
    * - R3.7
@@ -427,12 +428,14 @@ another run is named.
        polynomial without memory cannot hold it.
      - minor
      - The model keeps each coefficient's in-phase part and prints its angle. No row uses a3. An a2
-       more than 45 degrees off the axis fails the fit (its angles are 0.3 to 11 degrees).
+       more than 45 degrees off the axis fails the fit (its angles are 0.4 to 10 degrees at the five
+       corners; at ss_hot_lowres mismatch sample 10 the CG path's a2 lies 57.8 degrees off, and
+       that sample is refused).
      - ``model.cs_a3_angle_deg`` and the other angles at every corner.
    * - M5
-     - The model's IIP2 is +5.45 dBm at the worst mismatch sample against the +20 dBm of the stretch
-       row. The CS stage's own a2 sets it (the differential a2 is 70 to 88 % of the CS path's); the
-       cancellation removes the CG's.
+     - The model's IIP2 is +5.44 dBm at the worst of the 59 mismatch samples that the fit reads,
+       against the +20 dBm of the stretch row. The CS stage's own a2 sets it (the differential a2 is
+       70 to 89 % of the CS path's); the cancellation removes the CG's.
      - stretch
      - Not changed in this step. Reaching +20 dBm needs the differential a2 14.6 dB (5.4 times)
        smaller, with the CS path's a2 brought near the CG path's, for example by degenerating the CS

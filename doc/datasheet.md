@@ -51,35 +51,43 @@ Every figure in the performance tables comes from `signoff run signoff/aitenna.t
 
 | row | source | limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain, lowest in band (dB) | extracted | at least 13 | 18.35 | 18.19 | 17.54 | 17.91 | 18.06 |
-| S11, highest in band (dB) | extracted | at most -10 | -12.86 | -11.81 | -13.20 | -13.61 | -13.10 |
-| NF, highest in band (dB) | extracted | at most 4.8 | 3.53 | 4.49 | 4.60 | 3.08 | 2.89 |
-| gain of a 500 MHz tone from enable (dB) | extracted | at least 13 | 18.41 | 18.34 | 17.59 | 17.99 | 18.19 |
-| settling from enable (ns) | extracted | at most 5000 | 1748 | 2327 | 1454 | 1291 | 1323 |
-| settling from a supply ramp (ns) | extracted | at most 5000 | 1633 | 2172 | 1265 | 1214 | 1205 |
-| IIP3, 450 and 550 MHz (dBm) | schematic | at least -10 | 8.35 | 4.98 | 1.72 | 6.33 | 8.40 |
+| gain, lowest in band (dB) | extracted | at least 13 | 18.38 | 18.27 | 17.61 | 18.03 | 18.01 |
+| S11, highest in band (dB) | extracted | at most -10 | -13.01 | -11.90 | -13.35 | -13.75 | -13.30 |
+| NF, highest in band (dB) | extracted | at most 4.8 | 3.55 | 4.48 | 4.61 | 3.09 | 2.92 |
+| gain of a 500 MHz tone from enable (dB) | extracted | at least 13 | 18.44 | 18.46 | 17.65 | 18.09 | 18.13 |
+| settling from enable (ns) | extracted | at most 5000 | 1859 | 2491 | 1608 | 1501 | 1408 |
+| settling from a supply ramp (ns) | extracted | at most 5000 | 1726 | 2309 | 1399 | 1321 | 1264 |
+| IIP3, 450 and 550 MHz (dBm) | schematic | at least -10 | 8.34 | 4.98 | 1.72 | 6.32 | 8.40 |
 | bias core loop gain (dB) | schematic | at most -3 | -7.88 | -8.07 | -7.62 | -7.59 | -7.83 |
+| bias core loop gain, drawn bias (dB) | extracted bias | at most -3 | -7.86 | | -7.60 | | -7.82 |
 | mixer switch overdrive (V) | schematic | at least 0.4 | 1.09 | 0.98 | 0.98 | 0.84 | 1.24 |
-| input resistance at 150 MHz (ohm) | extracted | | 55.9 | 65.4 | 53.5 | 47.2 | 49.5 |
+| input resistance at 150 MHz (ohm) | extracted | | 55.7 | 65.2 | 53.2 | 47.0 | 49.3 |
 | gcs/rfin at 500 MHz (dB) | extracted | | -0.42 | -0.37 | -0.47 | -0.47 | -0.48 |
-| outp over outn at 900 MHz (dB) | extracted | | -0.25 | -0.25 | -0.01 | 0.50 | -0.62 |
+| outp over outn at 900 MHz (dB) | extracted | | -0.29 | -0.44 | -0.12 | 0.29 | -0.49 |
 
-The noise figure is highest at 1 GHz at every corner. The last two rows are printed by the ac bench
-and gate nothing. gcs/rfin is the loss of the coupling divider from rfin to the CS gates, which
+The noise figure is highest at 1 GHz at every corner. The drawn bias's loop gain is the row
+bias_loop_drawn of `signoff run signoff/aitenna_biasgen.toml`, at that configuration's three
+corners, with the loop cut by connection in the extracted bias (doc/bias.md). The last three rows
+are printed by the ac bench and gate nothing. gcs/rfin is the loss of the coupling divider from rfin to the CS gates, which
 refers the CS noise up by its square.
 
 | row | source | limit | figure |
 |---|---|---|---|
-| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples at ss_hot | schematic | within 0.6 dB | -0.34 to +0.30 dB (samples -0.21 to +0.17 dB) |
-| the same at ss_hot_lowres | schematic | within 0.6 dB | -0.18 to +0.36 dB (samples -0.08 to +0.25 dB) |
+| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples at ss_hot | schematic | within 0.6 dB | -0.30 to +0.30 dB (samples -0.15 to +0.21 dB) |
+| the same at ss_hot_lowres | schematic | within 0.6 dB | -0.15 to +0.35 dB (samples -0.04 to +0.28 dB) |
 | NF at 500 MHz below the common-gate baseline, tt | schematic | at least 1.0 dB | 2.19 dB |
-| supply power, tt | extracted | at most 40 mW | 37.9 mW |
-| NF at ff, 1.62 V, 125 C, low poly (row nf_fast_hot) | extracted | at most 4.8 dB | 4.40 dB |
-| S11 at ff, 1.62 V, 125 C, low poly (row s11_fast_hot) | extracted | at most -10 dB | -12.27 dB |
-| NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.30 dB |
-| model's gain error at 500 MHz, Verilator (row model_verilator) | model against extracted | at most 0.5 dB | 0.033 dB (ss_hot), 0.013 to 0.033 dB at the five corners |
-| model's gain error at 500 MHz, Icarus (row model_icarus) | model against extracted | at most 0.5 dB | 0.033 dB (ss_hot), the same as Verilator at every corner |
-| IIP2 of the model at the worst of 30 mismatch samples (stretch row iip2_model) | model | at least +20 dBm | +5.45 dBm at ss_hot (samples +5.45 to +5.74 dBm), +7.72 dBm at ss_hot_lowres (+7.72 to +8.31 dBm), missed |
+| supply power, tt | extracted | at most 40 mW | 38.1 mW |
+| NF at ff, 1.62 V, 125 C, low poly (row nf_fast_hot) | extracted | at most 4.8 dB | 4.44 dB |
+| S11 at ff, 1.62 V, 125 C, low poly (row s11_fast_hot) | extracted | at most -10 dB | -12.42 dB |
+| NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.31 dB |
+| model's gain error at 500 MHz, Verilator (row model_verilator) | model against extracted | at most 0.5 dB | 0.034 dB (ss_hot), 0.014 to 0.034 dB at the five corners |
+| model's gain error at 500 MHz, Icarus (row model_icarus) | model against extracted | at most 0.5 dB | 0.034 dB (ss_hot), the same as Verilator at every corner |
+| IIP2 of the model at the worst of 30 mismatch samples (stretch row iip2_model) | model | at least +20 dBm | not measured: the fit refused ss_hot_lowres sample 10 (its CG a2 lies 57.8 degrees off the real axis); of the 59 it read, +5.44 dBm at ss_hot (samples +5.44 to +5.89 dBm) and +7.62 dBm at ss_hot_lowres (+7.62 to +8.60 dBm), missed |
+
+The imbalance samples differ from those of earlier trees, although no device of the signal path
+changed: the bias leaf's five filter capacitors are now 25 MIM plates, and the kit draws a mismatch
+for each capacitor, so every sample is a different draw. The nominal balance on the schematic is
+unchanged (table below).
 
 ### Balance and unit current
 
@@ -90,37 +98,37 @@ in each stage on the schematic leaves.
 
 | corner | CG unit (uA) | CS unit (uA) | CS over CG | balance at 900 MHz, schematic (dB) | balance at 900 MHz, extracted (dB) |
 |---|---|---|---|---|---|
-| tt | 182.1 | 185.3 | 1.018 | -0.06 | -0.25 |
-| ss_hot | 187.1 | 186.4 | 0.996 | 0.00 | -0.25 |
-| ss_hot_lowres | 259.4 | 259.8 | 1.002 | 0.07 | -0.01 |
-| ss_cold | 177.8 | 179.6 | 1.011 | 0.45 | 0.50 |
-| ff_cold | 189.6 | 204.1 | 1.076 | -0.44 | -0.62 |
+| tt | 182.1 | 185.3 | 1.018 | -0.06 | -0.29 |
+| ss_hot | 187.1 | 186.4 | 0.996 | 0.00 | -0.44 |
+| ss_hot_lowres | 259.4 | 259.8 | 1.002 | 0.07 | -0.12 |
+| ss_cold | 177.8 | 179.6 | 1.011 | 0.45 | 0.29 |
+| ff_cold | 189.6 | 204.1 | 1.076 | -0.44 | -0.49 |
 
-The schematic balance comes from `signoff sim signoff/aitenna.toml ac --schematic` at each corner,
-the extracted one from the signoff run. At ff_cold the supply is 1.98 V, and the short-channel
+The schematic balance comes from `signoff sim signoff/aitenna.toml ac --schematic` at each corner
+on this tree, the extracted one from the signoff run. At ff_cold the supply is 1.98 V, and the short-channel
 error of the mirrors (doc/failures.md) moves the CS units 8 % above the CG units.
 
 ### Schematic against extracted
 
-The table below puts the same rows on the core's schematic beside the extracted figures above. The
-schematic column comes from `signoff sim signoff/aitenna.toml ac --schematic` and `... noise
+The table below puts the same rows on the schematic (core and bias) beside the extracted figures
+above. The schematic rows come from `signoff sim signoff/aitenna.toml ac --schematic` and `... noise
 --schematic` at each corner on this tree.
 
 | row | source | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | gain (dB) | schematic | 18.76 | 18.80 | 18.00 | 18.46 | 18.43 |
-| gain (dB) | extracted | 18.35 | 18.19 | 17.54 | 17.91 | 18.06 |
+| gain (dB) | extracted | 18.38 | 18.27 | 17.61 | 18.03 | 18.01 |
 | S11 (dB) | schematic | -15.98 | -14.18 | -16.26 | -15.96 | -16.19 |
-| S11 (dB) | extracted | -12.86 | -11.81 | -13.20 | -13.61 | -13.10 |
+| S11 (dB) | extracted | -13.01 | -11.90 | -13.35 | -13.75 | -13.30 |
 | NF (dB) | schematic | 3.08 | 3.92 | 4.07 | 2.66 | 2.52 |
-| NF (dB) | extracted | 3.53 | 4.49 | 4.60 | 3.08 | 2.89 |
+| NF (dB) | extracted | 3.55 | 4.48 | 4.61 | 3.09 | 2.92 |
 
 ![Gain and S11 at tt](gain_s11_tt.png)
 
 ![Noise figure at tt](nf_tt.png)
 
 The two plots are drawn by doc/plot_curves.py (`make plots`) from `signoff sim` runs of the ac and
-noise benches at tt, on the extracted core.
+noise benches at tt, on the extracted core and bias, in one run of `make plots` on this tree.
 
 ## Model against transistors
 
@@ -133,30 +141,30 @@ through its gain.
 
 | figure | source | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| gain at 500 MHz (dB) | extracted | 18.41 | 18.30 | 17.59 | 17.99 | 18.19 |
-| gain at 500 MHz (dB) | model | 18.43 | 18.33 | 17.61 | 18.00 | 18.20 |
-| CG path a1 from the pin | model | 4.138 | 4.201 | 3.817 | 4.086 | 3.886 |
-| CS path a1 from the pin | model | -4.132 | -4.099 | -3.713 | -3.770 | -4.104 |
-| CG pole pair f0 (GHz), Q | model | 1.83, 0.75 | 1.75, 0.67 | 1.89, 0.75 | 1.86, 0.77 | 1.93, 0.82 |
-| CS pole pair f0 (GHz), Q | model | 2.04, 0.82 | 1.99, 0.73 | 2.10, 0.81 | 2.07, 0.83 | 2.10, 0.89 |
-| CG path a2 (1/V), a3 (1/V^2) | model | -6.2, -39 | -4.7, -50 | -1.3, -57 | -6.9, -53 | -5.5, -36 |
-| CS path a2 (1/V), a3 (1/V^2) | model | -21.2, -50 | -17.6, -34 | -11.3, 1.3 | -23.2, -75 | -20.4, -42 |
-| path balance at 500 MHz (dB) | model | -0.05 | 0.08 | 0.17 | 0.65 | -0.51 |
-| input-referred noise (nV/sqrt(Hz)) | model | 0.955 | 1.130 | 1.169 | 0.870 | 0.839 |
-| NF at 500 MHz (dB) | extracted | 3.30 | 4.14 | 4.33 | 2.89 | 2.74 |
-| NF at 500 MHz (dB) | model | 3.29 | 4.13 | 4.32 | 2.89 | 2.73 |
-| IIP2, nominal (dBm) | model | 4.82 | 5.45 | 7.76 | 4.37 | 5.14 |
+| gain at 500 MHz (dB) | extracted | 18.43 | 18.39 | 17.65 | 18.10 | 18.13 |
+| gain at 500 MHz (dB) | model | 18.45 | 18.43 | 17.67 | 18.11 | 18.15 |
+| CG path a1 from the pin | model | 4.154 | 4.218 | 3.833 | 4.102 | 3.901 |
+| CS path a1 from the pin | model | -4.147 | -4.181 | -3.760 | -3.862 | -4.044 |
+| CG pole pair f0 (GHz), Q | model | 1.82, 0.74 | 1.74, 0.66 | 1.88, 0.74 | 1.85, 0.76 | 1.92, 0.81 |
+| CS pole pair f0 (GHz), Q | model | 2.04, 0.82 | 1.99, 0.74 | 2.09, 0.81 | 2.07, 0.83 | 2.10, 0.89 |
+| CG path a2 (1/V), a3 (1/V^2) | model | -6.2, -39 | -4.7, -51 | -1.3, -58 | -6.9, -54 | -5.5, -36 |
+| CS path a2 (1/V), a3 (1/V^2) | model | -21.3, -51 | -17.6, -31 | -11.0, 8.4 | -23.2, -72 | -20.7, -45 |
+| path balance at 500 MHz (dB) | model | -0.07 | -0.07 | 0.09 | 0.46 | -0.36 |
+| input-referred noise (nV/sqrt(Hz)) | model | 0.957 | 1.128 | 1.170 | 0.870 | 0.844 |
+| NF at 500 MHz (dB) | extracted | 3.31 | 4.13 | 4.33 | 2.89 | 2.76 |
+| NF at 500 MHz (dB) | model | 3.31 | 4.12 | 4.32 | 2.89 | 2.76 |
+| IIP2, nominal (dBm) | model | 4.79 | 5.56 | 8.00 | 4.46 | 4.91 |
 
 The transistors' two-tone IIP2 of the whole circuit at tt, 450 and 550 MHz at 12.5 and 25 mV EMF a
-tone, is +4.82 dBm with IM2 growing 2.00 dB per dB (`make iip2-check`, run once on this tree). The
-model reads +4.82 dBm at tt in the model bench, whose a2 is taken to zero amplitude from two levels,
-and +4.90 dBm in the model_iip2 bench at the nominal tt sample (the same `make iip2-check`), whose a2
-comes from the 25 mV level alone. The CS path's own a2 sets the figure. The CG path's a2
-referred to the pin is a third to an eighth of it, because the CG's nonlinear current is cancelled
-through the source, so the differential a2 (the CG path's less the CS path's) is 70 to 88 % of the
-CS path's alone.
+tone, is +4.76 dBm with IM2 growing 2.00 dB per dB (`make iip2-check`, run once on this tree, with
+the extracted core and bias). The model reads +4.79 dBm at tt in the model bench, whose a2 is taken
+to zero amplitude from two levels, and +4.86 dBm in the model_iip2 bench at the nominal tt sample
+(the same `make iip2-check`), whose a2 comes from the 25 mV level alone. The CS path's own a2 sets
+the figure. The CG path's a2 referred to the pin is under a third to a ninth of it, because the
+CG's nonlinear current is cancelled through the source, so the differential a2 (the CG path's less
+the CS path's) is 70 to 89 % of the CS path's alone.
 
-At the CS path's a3 at ss_hot and ss_hot_lowres, 39 and 57 degrees off the real axis, the stage
+At the CS path's a3 at ss_hot and ss_hot_lowres, 78 and 36 degrees off the real axis, the stage
 shows memory that a polynomial cannot hold. The model keeps the in-phase part, and no figure of the
 model bench uses a3.
 
@@ -173,44 +181,45 @@ differential gain.
 `make noise-budget` splits the excess noise factor F - 1 at 500 MHz and at 1 GHz by block from a
 .noise run with device contributions, at tt and ss_hot_lowres. It runs the schematic leaves, the
 same leaves with the finger gate resistance that the kit's models leave out, and the whole circuit
-with the extracted core, where the wiring resistance of each net is its own term. The tables below
-are from one run of `make noise-budget` on this tree.
+with the extracted core and the extracted bias, where the wiring resistance of each net is its own
+term. The tables below are from one run of `make noise-budget` on this tree. The bias block, its
+devices and its wiring, falls under "other".
 
 | block | tt, schematic | tt, extracted | ss_hot_lowres, schematic | ss_hot_lowres, extracted |
 |---|---|---|---|---|
 | CS transistors | 0.403 | 0.397 | 0.609 | 0.601 |
-| sink transistors and resistors | 0.222 | 0.217 | 0.332 | 0.324 |
-| R_CG | 0.223 | 0.229 | 0.325 | 0.337 |
-| buffers, followers and sinks | 0.071 | 0.081 | 0.120 | 0.138 |
-| R_CS | 0.050 | 0.053 | 0.073 | 0.079 |
-| CG transistors | 0.006 | 0.010 | 0.008 | 0.017 |
-| wiring | | 0.134 | | 0.190 |
-| other | 0.016 | 0.017 | 0.021 | 0.024 |
-| F - 1 in all, 500 MHz | 0.990 | 1.139 | 1.488 | 1.709 |
+| sink transistors and resistors | 0.222 | 0.217 | 0.332 | 0.323 |
+| R_CG | 0.223 | 0.229 | 0.325 | 0.334 |
+| buffers, followers and sinks | 0.071 | 0.080 | 0.120 | 0.135 |
+| R_CS | 0.050 | 0.053 | 0.073 | 0.078 |
+| CG transistors | 0.006 | 0.010 | 0.008 | 0.016 |
+| wiring |  | 0.134 |  | 0.190 |
+| other | 0.016 | 0.024 | 0.021 | 0.033 |
+| F - 1 in all, 500 MHz | 0.990 | 1.145 | 1.488 | 1.710 |
 
 At 1 GHz, where the noise figure is highest, the split is:
 
 | block | tt, schematic | tt, extracted | ss_hot_lowres, schematic | ss_hot_lowres, extracted |
 |---|---|---|---|---|
-| CS transistors | 0.411 | 0.420 | 0.621 | 0.633 |
-| sink transistors and resistors | 0.237 | 0.233 | 0.354 | 0.347 |
-| R_CG | 0.226 | 0.230 | 0.329 | 0.338 |
-| buffers, followers and sinks | 0.091 | 0.122 | 0.149 | 0.197 |
-| R_CS | 0.052 | 0.058 | 0.076 | 0.086 |
-| CG transistors | 0.014 | 0.022 | 0.023 | 0.041 |
-| wiring | | 0.148 | | 0.209 |
-| other | 0.017 | 0.022 | 0.024 | 0.032 |
-| F - 1 in all, 1 GHz | 1.047 | 1.256 | 1.575 | 1.884 |
+| CS transistors | 0.411 | 0.421 | 0.621 | 0.634 |
+| sink transistors and resistors | 0.237 | 0.234 | 0.354 | 0.347 |
+| R_CG | 0.226 | 0.229 | 0.329 | 0.335 |
+| buffers, followers and sinks | 0.091 | 0.120 | 0.149 | 0.192 |
+| R_CS | 0.052 | 0.058 | 0.076 | 0.085 |
+| CG transistors | 0.014 | 0.023 | 0.023 | 0.041 |
+| wiring |  | 0.149 |  | 0.210 |
+| other | 0.017 | 0.032 | 0.024 | 0.045 |
+| F - 1 in all, 1 GHz | 1.047 | 1.265 | 1.575 | 1.889 |
 
-From 500 MHz to 1 GHz F - 1 of the extracted core grows by 0.18 at ss_hot_lowres, most of it in the
-buffers (0.06), the CS units (0.03), the sink and the CG units (0.02 each). At 1 GHz the wiring term
-splits into gcs 0.099, vss 0.030, ncg 0.020, ncs 0.019 and vb_sink 0.014, with every other net
-under 0.01. Most of the gcs term is the poly inside the CS fingers, because Magic places each
+From 500 MHz to 1 GHz F - 1 of the extracted circuit grows by 0.18 at ss_hot_lowres, most of it in
+the buffers (0.057), the CS units (0.033), the CG units (0.025) and the sink (0.024). At 1 GHz the
+wiring term splits into gcs 0.101, vss 0.031, ncg 0.020, ncs 0.019 and vb_sink 0.014, with every
+other net under 0.01. Most of the gcs term is the poly inside the CS fingers, because Magic places each
 finger's gate terminal in the middle of its channel.
 
 The finger gate resistance is estimated from the drawn geometry in doc/layout.md: 1.5 ohm for the
 136 CS fingers and 6.3 ohm for the 32 CG fingers. Added as lumped resistors in a simulation copy
-of the leaf netlists, it adds 0.030 to F - 1 at tt (+0.07 dB) and 0.041 to 0.043 at ss_hot_lowres
+of the leaf netlists, it adds 0.030 to 0.031 to F - 1 at tt (+0.07 dB) and 0.041 to 0.044 at ss_hot_lowres
 (+0.07 dB) at both frequencies, nearly all of it from the CS gates. The extracted core already
 carries part of this resistance in its gcs wiring, so the two must not be added.
 
@@ -221,22 +230,36 @@ carries part of this resistance in its gcs wiring, so the two must not be added.
 The core is drawn by layout/aitenna_core.tcl (`make layout`) and judged by
 `signoff run signoff/aitenna_core.toml`: no DRC violation in the kit's KLayout deck or in Magic's
 full rules, and LVS matches 127 devices and 10 ports. The cell is 28,509 um², and its extraction
-holds 2730 fF of wiring. doc/layout.md describes the floorplan and the
-matching. The picture is drawn by doc/plot_layout.py from the GDS that `make layout` writes.
+holds 2730 fF of wiring. doc/layout.md describes the floorplan and the matching.
+
+![Bias layout](aitenna_biasgen.png)
+
+The bias is drawn as the cell aitenna_biasgen by layout/aitenna_bias.tcl (`make layout`) and judged
+by `signoff run signoff/aitenna_biasgen.toml`: no DRC violation in either deck, and LVS matches 74
+devices and 8 ports against the leaf schematic aitenna_bias. The cell is 248.6 by 170.2 um,
+42,308 um², of which the RC filters' 25 MIM plates take the lower half, and its extraction holds
+3322 fF of wiring. The PMOS mirror fingers of all outputs are interleaved in one row, the
+constant-gm pair (1 and K = 8 units) is one common-centroid row with dummies, and the replicas use
+the core's 4/0.15 um unit. doc/bias.md describes the floorplan, the orders and the sense
+tracks of the outputs.
+
+The two cells take 70,817 um² together, before the top level that joins them is drawn. The figures
+are from `signoff run --release` of each configuration on this tree. The pictures are drawn by
+doc/plot_layout.py from the GDS that `make layout` writes.
 
 ## Operating point
 
 The levels below are the averages that the function bench prints just before its tone starts, on
-the extracted core. The margins are Vds - Vdsat of the lowest unit of each group (|Vds| - |Vdsat|
+the extracted core and bias. The margins are Vds - Vdsat of the lowest unit of each group (|Vds| - |Vdsat|
 for XMPG), from the margins bench on the schematic leaves, each held to at least 50 mV by a row.
 
 | corner | rfin (V) | vg_cg (V) | ncg (V) | ncs (V) | outp (V) | outn (V) | supply (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.55 | 1.27 | 1.43 | 1.44 | 0.75 | 0.76 | 21.07 |
-| ss_hot | 0.64 | 1.40 | 1.17 | 1.19 | 0.48 | 0.50 | 21.00 |
-| ss_hot_lowres | 0.65 | 1.44 | 1.15 | 1.18 | 0.43 | 0.46 | 28.70 |
-| ss_cold | 0.41 | 1.21 | 1.33 | 1.34 | 0.57 | 0.59 | 19.93 |
-| ff_cold | 0.52 | 1.18 | 1.66 | 1.64 | 1.00 | 0.98 | 22.93 |
+| tt | 0.54 | 1.26 | 1.43 | 1.44 | 0.75 | 0.76 | 21.20 |
+| ss_hot | 0.63 | 1.39 | 1.17 | 1.17 | 0.48 | 0.48 | 21.35 |
+| ss_hot_lowres | 0.64 | 1.43 | 1.15 | 1.17 | 0.43 | 0.45 | 28.95 |
+| ss_cold | 0.41 | 1.20 | 1.32 | 1.33 | 0.57 | 0.58 | 20.27 |
+| ff_cold | 0.51 | 1.17 | 1.66 | 1.65 | 0.99 | 0.99 | 22.81 |
 
 | corner | vdd - vg_cg (V) | CG sink (V) | CS (V) | cascode (V) | buffer sink (V) | XMPG (V) |
 |---|---|---|---|---|---|---|
@@ -249,7 +272,7 @@ for XMPG), from the margins bench on the schematic leaves, each held to at least
 ## Design summary
 
 The stage currents are the design values that the mirror ratios set, with the unit currents that
-the margins bench reads at tt. The bias takes the rest of the 21.1 mA that the function bench reads
+the margins bench reads at tt. The bias takes the rest of the 21.2 mA that the function bench reads
 at tt.
 
 | block | devices | current at tt |
@@ -257,4 +280,4 @@ at tt.
 | CG stage | 8 units nfet_01v8_lvt 16/0.15 um (4 fingers), load 6 res_high_po 2.85 x 12 um units, sink 6 units of 40/0.25 um each over a 2.85 x 10.2 um resistor | 1.46 mA (8 x 182 uA) |
 | CS stage | 34 units, cascode 17 units, load 26 resistor units, C_C six 30 x 30 um cap_mim_m3_1 plates each under a 30 x 30 um cap_mim_m3_2 plate, R_B 15 kohm | 6.3 mA (34 x 185 uA) |
 | buffers | follower 360/0.15 um in 72 fingers with body on source, sink 4 units of 80/0.45 um | 5.7 mA each |
-| bias | K = 8 constant-gm core, start-up, enable, replicas, the CG replica's low-Vdsat leg and RC filters (doc/bias.md) | about 2.5 mA |
+| bias | K = 8 constant-gm core, start-up, enable, replicas, the CG replica's low-Vdsat leg and RC filters (doc/bias.md) | 2.44 mA, drawn (bias_drawn bench) |

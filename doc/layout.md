@@ -88,12 +88,12 @@ The table gives the resistance of each net between the points named, with equal 
 
 ## Extraction
 
-`signoff run signoff/aitenna_core.toml` extracts the core with resistance and capacitance and simulates its one row, the differential gain from `rfin` to the loaded outputs at 500 MHz, with the bias from the schematic bias block. The table gives that run's figures beside the same bench on the core's schematic (`signoff sim signoff/aitenna_core.toml core_gain --schematic`).
+`signoff run signoff/aitenna_core.toml` extracts the core with resistance and capacitance and simulates its one row, the differential gain from `rfin` to the loaded outputs at 500 MHz, with the bias from the drawn bias cell aitenna_biasgen, extracted the same way. The table gives the figures of `signoff run --release signoff/aitenna_core.toml` on this tree beside the same bench on the schematic (`signoff sim signoff/aitenna_core.toml core_gain --schematic`), run at each corner on this tree.
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 18.72 dB | 18.22 dB |
-| ss_hot_lowres | 17.96 dB | 17.40 dB |
-| ff_cold | 18.44 dB | 18.01 dB |
+| tt | 18.72 dB | 18.24 dB |
+| ss_hot_lowres | 17.96 dB | 17.47 dB |
+| ff_cold | 18.44 dB | 17.96 dB |
 
 Most of the difference is resistance. On the core as drawn before the present sizes, in copies of the extracted tt netlist run with the same deck, setting every wiring resistor to zero gave 18.66 dB against 18.13 dB, setting only those of `vss` to zero gave 18.39 dB, and only those of `rfin` and `gcs` 18.30 dB. That comparison has not been run on the present core. Its extracted netlist holds 2730 fF of wiring.

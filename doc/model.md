@@ -102,6 +102,7 @@ per dB.
 `make iip2-check` runs the transistor two-tone IIP2 of the whole circuit at tt (benches/iip2.sp,
 12.5 and 25 mV EMF, a whole 20 ns period read) and the model_iip2 bench at the nominal tt sample.
 
-On this tree the transistors read +4.82 dBm with IM2 growing 2.00 dB per dB, and the model_iip2
-bench at the nominal tt sample +4.90 dBm. The model bench reads +4.82 dBm at tt, because it takes a2
-to zero amplitude from two levels where model_iip2 uses the 25 mV level alone.
+On this tree, with the core and the bias extracted, the transistors read +4.76 dBm with IM2 growing
+2.00 dB per dB, and the model_iip2 bench at the nominal tt sample +4.86 dBm (one run of `make
+iip2-check`). The model bench reads +4.79 dBm at tt in the signoff run, because it takes a2 to zero
+amplitude from two levels where model_iip2 uses the 25 mV level alone.
