@@ -98,12 +98,13 @@ cell, -7.60 dB at worst (ss_hot_lowres) against -3 dB. The cells are 28,509 and 
 signoff/aitenna_biasgen.toml, signoff/aitenna_core.toml and signoff/aitenna.toml each ended
 SIGNOFF PASS. What stands between the project and a release is outside those bars:
 
-- the stretch row iip2_model, missed (+5.44 dBm against +20 dBm) and in this tree not measured at
-  one sample; it gates nothing and stands in signoff/pending;
-- the top level is a SPICE netlist with estimated wire loads between the two drawn cells, so there
-  is no single drawn macro, LEF abstract or pin table for an integrator yet;
-- `make crossings`, `make noise-budget` and `make iip2-check` run outside CI; each was run once on
-  this tree (doc/crossings.md, the datasheet).
+- The stretch row iip2_model is missed (+5.44 dBm against +20 dBm), and in this tree the fit
+  refuses one sample, so the row is not measured. It gates nothing and stands in signoff/pending.
+- The top level is a SPICE netlist with estimated wire loads between the two drawn cells, as the
+  specification allows, so there is no single drawn macro with a LEF abstract and a pin table for
+  an integrator yet.
+- `make crossings`, `make noise-budget` and `make iip2-check` run outside CI. Each was run once on
+  this tree (doc/crossings.md and the datasheet).
 
 The datasheet (doc/datasheet.md) gives every corner, the schematic figures beside the extracted
 ones, the noise budget and both layouts. doc/design_review.rst holds the review findings with the
