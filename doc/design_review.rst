@@ -428,9 +428,9 @@ another run is named.
        polynomial without memory cannot hold it.
      - minor
      - The model keeps each coefficient's in-phase part and prints its angle. No row uses a3. An a2
-       more than 45 degrees off the axis fails the fit (its angles are 0.4 to 10 degrees at the five
-       corners; at ss_hot_lowres mismatch sample 10 the CG path's a2 lies 57.8 degrees off, and
-       that sample is refused).
+       more than 45 degrees off the axis fails the fit. Its angles are 0.4 to 10 degrees at the five
+       corners, and at ss_hot_lowres mismatch sample 10 the CG path's a2 lies 57.7 to 57.8 degrees
+       off, so that sample is refused.
      - ``model.cs_a3_angle_deg`` and the other angles at every corner.
    * - M5
      - The model's IIP2 is +5.44 dBm at the worst of the 59 mismatch samples that the fit reads,

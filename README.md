@@ -73,16 +73,17 @@ doc/failures.md gives the notes of the bias layout step: the outputs first sense
 tracks, which had raised the power to 39.33 mW, and the reference current that the extracted heads
 of the constant-gm resistor lower by 3 %.
 
-The model agrees with the transistors' gain at 500 MHz within 0.014 to 0.034 dB at the five
-corners, the same in Verilator and Icarus, and its noise figure at 500 MHz within 0.01 dB. Its IIP2
-at tt, +4.79 dBm in the model bench and +4.86 dBm in the model_iip2 bench, lies within 0.1 dB of the
+The model agrees with the transistors' gain at 500 MHz within 0.014 to 0.034 dB at the five corners,
+the same in Verilator and Icarus, and its noise figure at 500 MHz within 0.01 dB. Its IIP2 at tt,
++4.79 dBm in the model bench and +4.86 dBm in the model_iip2 bench, lies within 0.1 dB of the
 transistors' two-tone figure of the whole circuit, +4.76 dBm (one run of `make iip2-check` on this
 tree). The IIP2 stretch row is missed: the CS stage's own second-order term sets it, and it stands
 in signoff/pending with its best figure. In this tree's runs the fit also refuses one of the 60
-samples (ss_hot_lowres sample 10, whose CG a2 lies 57.8 degrees off the real axis), so signoff
-prints the stretch row as not measured. The second planted circuit fault opens one CS replica unit
-in the bias block, in the leaf schematic and in the drawn order of the replica row, which moves the
-model's CS gain by 0.8 dB, and the imbalance row catches it.
+samples (ss_hot_lowres sample 10, whose CG a2 lies 57.7 degrees off the real axis in the CI run and
+57.8 in the release run), so signoff prints the stretch row as not measured. The second planted
+circuit fault opens one CS replica unit in the bias block, in the leaf schematic and in the drawn
+order of the replica row, and the imbalance row catches it. When it was first planted, on the
+schematic bias, it moved the model's CS gain by 0.8 dB.
 
 `signoff run signoff/aitenna_core.toml` judges the drawn core and ends SIGNOFF PASS: no DRC
 violation, LVS matching 127 devices and 10 ports, the planted layout fault caught by LVS, and its
@@ -126,11 +127,11 @@ Verilog image from the same sources in model/.
 the measurement code and the model, runs `signoff run` on every configuration in signoff/, and prints
 signoff/pending. It is the test command that CI runs (`bash .ci/run`).
 
-A whole `bash .ci/run` took 1037 s on this 8-core machine, in a fresh clone with an empty HOME and
-only the shared specification folder beside it, so the lock check ran (install, netlists, layout,
-the model's two builds, 262 tests and both signoff runs with their planted faults), against the aim
-of 30 minutes. Of it, the spec check of signoff/aitenna.toml, which holds the model benches, took
-756 s.
+A whole `bash .ci/run` took 1048 s on this 8-core machine, in a fresh clone with an empty HOME and
+only the shared specification folder beside it, so the lock check ran (install, netlists, both
+layouts, the model's two builds, 267 tests and the three signoff runs with their planted faults),
+against the aim of 30 minutes. Of it, the spec check of signoff/aitenna.toml, which holds the model
+benches, took 749 s and its faults check 170 s.
 
 `make noise-budget` prints the excess noise factor by block at 500 MHz and at 1 GHz, the top of the
 band, at tt and ss_hot_lowres. It runs the schematic leaves, the same leaves with the estimated

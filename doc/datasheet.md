@@ -82,7 +82,7 @@ refers the CS noise up by its square.
 | NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.31 dB |
 | model's gain error at 500 MHz, Verilator (row model_verilator) | model against extracted | at most 0.5 dB | 0.034 dB (ss_hot), 0.014 to 0.034 dB at the five corners |
 | model's gain error at 500 MHz, Icarus (row model_icarus) | model against extracted | at most 0.5 dB | 0.034 dB (ss_hot), the same as Verilator at every corner |
-| IIP2 of the model at the worst of 30 mismatch samples (stretch row iip2_model) | model | at least +20 dBm | not measured: the fit refused ss_hot_lowres sample 10 (its CG a2 lies 57.8 degrees off the real axis); of the 59 it read, +5.44 dBm at ss_hot (samples +5.44 to +5.89 dBm) and +7.62 dBm at ss_hot_lowres (+7.62 to +8.60 dBm), missed |
+| IIP2 of the model at the worst of 30 mismatch samples (stretch row iip2_model) | model | at least +20 dBm | not measured: the fit refused ss_hot_lowres sample 10 (its CG a2 lies 57.7 to 57.8 degrees off the real axis, from run to run); of the 59 it read, +5.44 dBm at ss_hot (samples +5.44 to +5.89 dBm) and +7.62 dBm at ss_hot_lowres (+7.62 to +8.60 dBm), missed |
 
 The imbalance samples differ from those of earlier trees, although no device of the signal path
 changed: the bias leaf's five filter capacitors are now 25 MIM plates, and the kit draws a mismatch
