@@ -62,16 +62,16 @@ are not met stand in signoff/pending, which `make check` prints at its end.
 | nf_500 (stretch) | at most 3.5 dB | 3.31 dB | extracted | noise, tt | met, printed only |
 | iip2_model (stretch) | at least +20 dBm | not measured; +5.44 dBm at the worst of the 59 samples read | model | model_iip2, 30 samples at ss_hot and ss_hot_lowres | missed, printed only |
 
-The noise figure is highest at 1 GHz, the top of the band. The CG and CS units run one current
-per unit (182 and 185 uA at tt, read by the margins bench), so the two paths track over the
-corners, and the balance is set by the load counts. Both slow, hot corners of the imbalance row,
-with high and with low poly and MIM, hold the nominal 900 MHz balance within 0.1 dB on the
-schematic (`signoff sim signoff/aitenna.toml ac --schematic`). Against the runs with the bias as a
-schematic, drawing the bias moved the supply power at tt from 37.9 to 38.1 mW and the slowest
-settling from enable from 2327 to 2491 ns (ss_hot), and no figure by more than its margin.
-doc/failures.md gives the notes of the bias layout step: the outputs first sensed on their current
-tracks, which had raised the power to 39.33 mW, and the reference current that the extracted heads
-of the constant-gm resistor lower by 3 %.
+The noise figure is highest at 1 GHz, the top of the band. The CG and CS units run one current per
+unit (182 and 185 uA at tt, read by the margins bench), so the two paths track over the corners, and
+the balance is set by the load counts. Both slow, hot corners of the imbalance row, with high and
+with low poly and MIM, hold the nominal 900 MHz balance within 0.1 dB on the schematic (`signoff sim
+signoff/aitenna.toml ac --schematic`). Against the clean-clone CI run of the tree before the bias
+was drawn (1037 s, with the bias as a schematic), drawing the bias moved the supply power at tt from
+37.9 to 38.1 mW and the slowest settling from enable from 2327 to 2491 ns (ss_hot), and no figure by
+more than its margin. doc/failures.md gives the notes of the bias layout step: the outputs first
+sensed on their current tracks, which had raised the power to 39.33 mW, and the reference current
+that the extracted heads of the constant-gm resistor lower by 3 %.
 
 The model agrees with the transistors' gain at 500 MHz within 0.014 to 0.034 dB at the five corners,
 the same in Verilator and Icarus, and its noise figure at 500 MHz within 0.01 dB. Its IIP2 at tt,
