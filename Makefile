@@ -54,14 +54,14 @@ $(MODEL_ICARUS): $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s aitenna_model_bench -o $@ $(MODEL_SOURCES)
 
-# main benches at the typical corner, then the table
+# main benches at the typical corner, each run once, then the table of the specification's rows at tt
 bench: netlist layout
 	@for bench in $(MAIN_BENCHES); do \
 	  echo "bench $$bench at tt"; \
-	  signoff sim signoff/aitenna.toml $$bench --corner tt || exit 1; \
+	  signoff sim benches/main.toml $$bench --corner tt || exit 1; \
 	done
-	@head -n 2 build/signoff/aitenna.sim.ac/spec/table.md
-	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/aitenna.sim.$$bench/spec/table.md; done
+	@head -n 2 build/signoff/main.sim.ac/spec/table.md
+	@for bench in $(MAIN_BENCHES); do tail -n +3 build/signoff/main.sim.$$bench/spec/table.md; done
 
 # datasheet curves at tt
 plots: netlist layout model

@@ -32,6 +32,14 @@ meas ac gain_500_db find gain at=500e6
 meas ac balance_150_db find balance at=150e6
 meas ac balance_500_db find balance at=500e6
 meas ac balance_900_db find balance at=900e6
+let balance_abs = abs(balance)
+meas ac balance_worst_db max balance_abs from=150e6 to=1e9
+
+* phase balance: the angle of outp against -outn, signed at 900 MHz and its largest size in the band
+let phase = 180 / pi * ph(-v(outp) / v(outn))
+let phase_abs = abs(phase)
+meas ac phase_900_deg find phase at=900e6
+meas ac phase_worst_deg max phase_abs from=150e6 to=1e9
 
 * coupling divider to the CS gate and the two path gains from rfin
 let divider = db(v(xdut.xcore.gcs) / v(rfin))

@@ -127,6 +127,8 @@ def main():
             emit(f"{path}_a3_angle_deg", polynomials[path]["a3_angle_deg"])
             emit(f"{path}_pole_ghz", params[f"{path}_f0_hz"] / 1e9)
             emit(f"{path}_pole_q", params[f"{path}_q"])
+        emit("diff_a2_per_v", params["cg_a2"] - params["cs_a2"])
+        emit("diff_a2_angle_deg", polynomials["diff"]["a2_angle_deg"])
         emit("input_gain", params["div_gain"])
         emit("fit_misfit_db", misfit)
         emit("model_balance_500_db", 20 * math.log10(abs(cg / cs)))

@@ -43,6 +43,8 @@ def main():
         emit("cs_a2_per_v", params["cs_a2"])
         emit("cg_a2_angle_deg", polynomials["cg"]["a2_angle_deg"])
         emit("cs_a2_angle_deg", polynomials["cs"]["a2_angle_deg"])
+        emit("diff_a2_per_v", params["cg_a2"] - params["cs_a2"])
+        emit("diff_a2_angle_deg", polynomials["diff"]["a2_angle_deg"])
         emit("path_gain_ratio", abs(params["cg_a1"] / params["cs_a1"]))
         iip2.report(LEVELS[0], low, LEVELS[1], high, SLOPE_RANGE)
     except MeasureError as error:

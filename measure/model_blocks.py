@@ -23,8 +23,9 @@ WINDOW = 10e-9
 
 AC = "ac dec 20 100e6 2e9"
 
-# Largest angle off the real axis that a fitted a2 may show
-A2_ANGLE_LIMIT_DEG = 45
+# Largest angle off the real axis of the differential a2 (CG a2 less CS a2), on which the model's
+# IIP2 rests: its quadrature part, which the model drops, may not exceed its in-phase part
+A2_DIFF_ANGLE_LIMIT_DEG = 45
 
 # Model runs: time step, steps to settle before a tone is read, and the two-tone window of four
 # 20 ns common periods
@@ -150,15 +151,17 @@ def fit_polynomials(paths, levels):
     """a2 and a3 of each path against the pin, from the two-tone runs at each level.
 
     With one level the coefficients are that level's; with two they are taken to zero amplitude.
-    Each keeps its in-phase part, with its largest angle off the real axis beside it.
+    Each keeps its in-phase part, with its largest angle off the real axis beside it. The
+    differential a2 (CG less CS) keeps its largest angle too, under "diff".
     """
     result = {}
+    found = {}
     for path, output in (("cg", "outp"), ("cs", "outn")):
-        found = [model_fit.polynomial(tones["pin"], tones[output], paths[path]["f0_hz"],
-                                      paths[path]["q"]) for tones in levels.values()]
+        found[path] = [model_fit.polynomial(tones["pin"], tones[output], paths[path]["f0_hz"],
+                                            paths[path]["q"]) for tones in levels.values()]
         coefficients = {}
         for name in ("a2", "a3"):
-            parts = [model_fit.real_coefficient(item[name]) for item in found]
+            parts = [model_fit.real_coefficient(item[name]) for item in found[path]]
             values = [value for value, _ in parts]
             if len(values) == 1:
                 coefficients[name] = values[0]
@@ -168,13 +171,27 @@ def fit_polynomials(paths, levels):
             coefficients[f"{name}_angle_deg"] = max(angle for _, angle in parts)
         result[path] = coefficients
 
-        # Refuse an a2 far off the real axis, because the IIP2 of the model rests on it
-        if coefficients["a2_angle_deg"] > A2_ANGLE_LIMIT_DEG:
-            raise MeasureError(
-                f"{path} a2 lies {coefficients['a2_angle_deg']:.3g} degrees off the real axis, "
-                f"more than {A2_ANGLE_LIMIT_DEG} degrees, so a polynomial without memory cannot "
-                "hold the second-order product")
+    result["diff"] = {"a2_angle_deg": max(
+        judge_quadrature(cg["a2"], cs["a2"]) for cg, cs in zip(found["cg"], found["cs"]))}
     return result
+
+
+def judge_quadrature(cg_a2, cs_a2):
+    """Angle off the real axis of the differential a2, refused beyond A2_DIFF_ANGLE_LIMIT_DEG.
+
+    The model holds each path's in-phase a2, and the differential output's second-order product
+    is CG a2 less CS a2, so what the model drops there is the difference of the two quadrature
+    parts. Each path's quadrature part is judged by that difference against the differential's
+    in-phase part, not by its own angle: a path a2 near zero may lie at any angle.
+    """
+    diff = complex(cg_a2) - complex(cs_a2)
+    _, angle = model_fit.real_coefficient(diff)
+    if angle > A2_DIFF_ANGLE_LIMIT_DEG:
+        raise MeasureError(
+            f"the differential a2 (cg {complex(cg_a2):.4g} less cs {complex(cs_a2):.4g} per V) "
+            f"lies {angle:.3g} degrees off the real axis, more than {A2_DIFF_ANGLE_LIMIT_DEG} "
+            "degrees, so a polynomial without memory cannot hold the second-order product")
+    return angle
 
 
 def parameters(divider, pad, paths, polynomials, density_v2_hz):

@@ -114,15 +114,66 @@ def test_polynomial_catches_the_wrong_section():
     assert abs(wrong["a2"] - 2.0) > 0.5
 
 
-def test_a2_in_quadrature_fails():
-    table_pin = {frequency: 25e-3 for frequency in model_fit.PRODUCTS}
-    table_out = dict(table_pin)
-    table_out[model_fit.IM2] = 1j * 25e-3 ** 2
+def quadrature_levels(cg_a2, cs_a2, amplitude=25e-3):
+    """Tone tables whose 100 MHz products give the path a2 values asked for, without sections."""
+    table_pin = {frequency: amplitude for frequency in model_fit.PRODUCTS}
+    outputs = {}
+    for output, a2 in (("outp", cg_a2), ("outn", cs_a2)):
+        table = dict(table_pin)
+        table[model_fit.IM2] = a2 * amplitude ** 2
+        outputs[output] = table
     paths = {path: {"f0_hz": 1e15, "q": 1.0} for path in ("cg", "cs")}
+    return paths, {amplitude: {"pin": table_pin, **outputs}}
 
-    with pytest.raises(MeasureError, match="off the real axis"):
-        model_blocks.fit_polynomials(paths, {25e-3: {"pin": table_pin, "outp": table_out,
-                                                     "outn": table_out}})
+
+def test_a_cg_a2_near_zero_at_a_large_angle_passes():
+    cg = 0.4 * np.exp(1j * np.radians(63.5))
+    paths, levels = quadrature_levels(cg, -11.3)
+
+    result = model_blocks.fit_polynomials(paths, levels)
+
+    assert result["cg"]["a2_angle_deg"] == pytest.approx(63.5, abs=1e-4)
+    assert result["cg"]["a2"] == pytest.approx(cg.real, rel=1e-6)
+    expected = math.degrees(math.atan2(cg.imag, cg.real + 11.3))
+    assert result["diff"]["a2_angle_deg"] == pytest.approx(expected, abs=1e-4)
+    assert expected < 2
+
+
+def test_a_differential_a2_in_quadrature_fails():
+    paths, levels = quadrature_levels(-6.2 + 4.0j, -6.2 - 4.0j)
+
+    with pytest.raises(MeasureError, match="differential a2 .* off the real axis"):
+        model_blocks.fit_polynomials(paths, levels)
+
+
+@pytest.mark.parametrize("cg_a2, cs_a2", [(-6.2, -21.2 + 3.0j), (-21.2 + 3.0j, -6.2)])
+def test_unequal_a2_give_the_same_angle_in_both_orders(cg_a2, cs_a2):
+    paths, levels = quadrature_levels(cg_a2, cs_a2)
+
+    result = model_blocks.fit_polynomials(paths, levels)
+
+    assert result["cg"]["a2"] == pytest.approx(complex(cg_a2).real, rel=1e-6)
+    assert result["cs"]["a2"] == pytest.approx(complex(cs_a2).real, rel=1e-6)
+    assert result["diff"]["a2_angle_deg"] == pytest.approx(math.degrees(math.atan2(3.0, 15.0)),
+                                                           abs=1e-4)
+
+
+def test_a_path_a2_off_axis_whose_quadrature_the_other_cancels_passes():
+    paths, levels = quadrature_levels(-6.2 + 9.0j, -21.2 + 9.0j)
+
+    result = model_blocks.fit_polynomials(paths, levels)
+
+    assert result["cs"]["a2_angle_deg"] > 20
+    assert result["cg"]["a2_angle_deg"] > 45
+    assert result["diff"]["a2_angle_deg"] == pytest.approx(0, abs=1e-4)
+
+
+def test_the_worst_level_sets_the_differential_angle():
+    paths, low = quadrature_levels(-6.2, -21.2, 25e-3)
+    _, high = quadrature_levels(-6.2 + 20.0j, -21.2, 50e-3)
+
+    with pytest.raises(MeasureError, match="differential a2"):
+        model_blocks.fit_polynomials(paths, {**low, **high})
 
 
 def test_small_signal_removes_a_square_law_error():
