@@ -1,6 +1,6 @@
 # Aitenna build and checks
 
-CELLS := aitenna_bias aitenna_cg aitenna_cs aitenna_buffer aitenna_core aitenna_biasgen
+CELLS := aitenna_bias aitenna_cg aitenna_cs aitenna_buffer aitenna_squarer aitenna_core aitenna_biasgen
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -22,7 +22,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 
 # the core netlist carries its leaves, so it follows them
 build/xschem/aitenna_core.spice: xschem/aitenna_cg.sch xschem/aitenna_cs.sch xschem/aitenna_buffer.sch \
-  xschem/aitenna_cg.sym xschem/aitenna_cs.sym xschem/aitenna_buffer.sym
+  xschem/aitenna_squarer.sch xschem/aitenna_cg.sym xschem/aitenna_cs.sym xschem/aitenna_buffer.sym \
+  xschem/aitenna_squarer.sym
 build/xschem/aitenna_biasgen.spice: xschem/aitenna_bias.sch xschem/aitenna_bias.sym
 
 # draw the core, then the bias, whose script keeps the core's cells; a script that stops early leaves no GDS
@@ -71,9 +72,10 @@ plots: netlist layout model
 	$(PYTHON) doc/plot_curves.py
 	$(PYTHON) doc/plot_model.py
 
-# transistor two-tone IIP2 of the whole circuit against the model's at tt, outside CI
+# transistor two-tone IIP2 of the whole circuit at both tone pairs against the model's at tt, outside CI
 iip2-check: netlist layout model
 	signoff sim benches/iip2_check.toml iip2 --corner tt
+	signoff sim benches/iip2_check.toml iip2_fm --corner tt
 	signoff sim benches/iip2_check.toml model_iip2 --corner tt --samples 0
 
 # shortest benches at the crossing corners, outside CI; a miss is printed, not fatal
@@ -94,7 +96,7 @@ NOISE_BUDGET_SPOTS := 500e6 1e9
 NOISE_BUDGET_RG_CS := 1.5
 NOISE_BUDGET_RG_CG := 6.3
 NOISE_BUDGET_GATE := build/noise_budget/gate
-NOISE_BUDGET_LEAVES := $(patsubst %,$(NOISE_BUDGET_GATE)/%.spice,aitenna_bias aitenna_cg aitenna_cs aitenna_buffer)
+NOISE_BUDGET_LEAVES := $(patsubst %,$(NOISE_BUDGET_GATE)/%.spice,aitenna_bias aitenna_cg aitenna_cs aitenna_buffer aitenna_squarer)
 
 # move the gates on net $(1) onto a piece of it (NET__fingers) behind one ideal resistor of $(2) ohm
 define noise_budget_gate

@@ -4,8 +4,9 @@ Aitenna two-tone second-order intermodulation of two FM carriers at 96 and 104 M
 .include benches/source.spice
 .include benches/mixer.spice
 
-* EMF per tone: 12.5 mV here and 25 mV after alterparam, 6 dB apart; the post is given both
-.param tone=12.5m
+* EMF per tone: 6.25 mV here and 12.5 mV after alterparam (-38 and -32 dBm available), 6 dB apart;
+* the post is given both
+.param tone=6.25m
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -32,7 +33,7 @@ linearize outp outn
 let vdiff = v(outp) - v(outn)
 wrdata low.dat vdiff
 
-alterparam tone=25m
+alterparam tone=12.5m
 reset
 tran 50p 130n 0 50p
 linearize outp outn

@@ -9,6 +9,7 @@ xcg rfin vg_cg vb_sink ncg vdd vss aitenna_cg
 xcs csin vb_cs vb_casc ncs gcs vdd vss aitenna_cs
 xbufp ncg outp vb_buf vdd vss aitenna_buffer
 xbufn ncs outn vb_buf vdd vss aitenna_buffer
+xsq outp outn vb_cs vb_casc ncs vdd vss aitenna_squarer
 cw_rfin rfin vss 40f
 cw_ncg ncg vss 20f
 cw_ncs ncs vss 20f

@@ -13,6 +13,9 @@ from measure import iip2, model_blocks  # noqa: E402
 LEVELS = (10e-3, 31.6e-3)
 SLOPE_RANGE = (1.9, 2.1)
 
+# FM carriers whose sum product falls in DAB band III
+FM_TONES = (96e6, 104e6)
+
 
 def block_runs(header, netlist, folder):
     """a1 and poles from AC and a2 from one two-tone level, in one run so the sample holds."""
@@ -39,6 +42,10 @@ def main():
 
         low, high = (model_blocks.model_two_tone(params, emf, folder, f"iip2_{round(emf * 1e4)}")
                      for emf in LEVELS)
+        fm_low, fm_high = (model_blocks.model_two_tone(params, emf, folder,
+                                                       f"iip2_fm_{round(emf * 1e4)}",
+                                                       FM_TONES, "sum")
+                           for emf in LEVELS)
         emit("cg_a2_per_v", params["cg_a2"])
         emit("cs_a2_per_v", params["cs_a2"])
         emit("cg_a2_angle_deg", polynomials["cg"]["a2_angle_deg"])
@@ -46,6 +53,7 @@ def main():
         emit("diff_a2_per_v", params["cg_a2"] - params["cs_a2"])
         emit("diff_a2_angle_deg", polynomials["diff"]["a2_angle_deg"])
         emit("path_gain_ratio", abs(params["cg_a1"] / params["cs_a1"]))
+        iip2.report(LEVELS[0], fm_low, LEVELS[1], fm_high, SLOPE_RANGE, suffix="fm")
         iip2.report(LEVELS[0], low, LEVELS[1], high, SLOPE_RANGE)
     except MeasureError as error:
         return fail(error)

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, progress, wrdata
-from measure import model_fit, model_sim
+from measure import iip2, model_fit, model_sim
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "benches/model_core.spice"
@@ -27,11 +27,9 @@ AC = "ac dec 20 100e6 2e9"
 # IIP2 rests: its quadrature part, which the model drops, may not exceed its in-phase part
 A2_DIFF_ANGLE_LIMIT_DEG = 45
 
-# Model runs: time step, steps to settle before a tone is read, and the two-tone window of four
-# 20 ns common periods
+# Model runs: time step and steps to settle before a tone is read
 MODEL_STEP = 10e-12
 MODEL_SETTLE = 500
-TWO_TONE_STEPS = 8000
 NODES = ("emf", "pin", "rfin", "outp", "outn")
 
 OUTPUT_SETTINGS = """set num_threads=1
@@ -232,15 +230,23 @@ def model_gain_db(simulator, params, frequency, folder, name, periods=20):
     return 20 * math.log10(abs(out / pin))
 
 
-def model_two_tone(params, emf, folder, name):
-    """Differential output amplitudes of the 450 MHz tone and the 100 MHz product in Verilator."""
+def model_two_tone(params, emf, folder, name, tones=(model_fit.F1, model_fit.F2),
+                   product="difference"):
+    """Differential output amplitudes of the lower tone and its second-order product in Verilator.
+
+    The window is 80 ns, or one period of the tones' common grid where that is longer.
+    """
+    grid = iip2.grid_hz(*tones)
+    periods = max(1, math.ceil(80e-9 * grid - 1e-9))
+    steps = int(round(periods / grid / MODEL_STEP))
     run = model_sim.run("verilator", {**params, "dt_s": MODEL_STEP,
-                                      "steps": MODEL_SETTLE + TWO_TONE_STEPS, "seed": 1,
-                                      "tone1_hz": model_fit.F1, "tone1_v": emf,
-                                      "tone2_hz": model_fit.F2, "tone2_v": emf, "noise_v2_hz": 0},
+                                      "steps": MODEL_SETTLE + steps, "seed": 1,
+                                      "tone1_hz": tones[0], "tone1_v": emf,
+                                      "tone2_hz": tones[1], "tone2_v": emf, "noise_v2_hz": 0},
                         folder, name)
-    t = run["step"][-TWO_TONE_STEPS:] * MODEL_STEP
-    values = model_fit.phasors(t, (run["outp"] - run["outn"])[-TWO_TONE_STEPS:],
-                               model_fit.PRODUCTS)
-    amplitudes = dict(zip(model_fit.PRODUCTS, np.abs(values)))
-    return amplitudes[model_fit.F1], amplitudes[model_fit.IM2]
+    t = run["step"][-steps:] * MODEL_STEP
+    frequencies = iip2.products(*tones)
+    values = model_fit.phasors(t, (run["outp"] - run["outn"])[-steps:], frequencies)
+    amplitudes = dict(zip(frequencies, np.abs(values)))
+    im2 = {"difference": abs(tones[1] - tones[0]), "sum": tones[0] + tones[1]}[product]
+    return amplitudes[tones[0]], amplitudes[im2]

@@ -42,3 +42,11 @@ C {lab_pin.sym} 280 -200 0 0 {name=l20 lab=outn}
 C {lab_pin.sym} 280 -180 0 0 {name=l21 lab=vb_buf}
 C {lab_pin.sym} 520 -220 0 1 {name=l22 lab=vdd}
 C {lab_pin.sym} 520 -200 0 1 {name=l23 lab=vss}
+C {aitenna_squarer.sym} 400 0 0 0 {name=xsq}
+C {lab_pin.sym} 280 -30 0 0 {name=l24 lab=outp}
+C {lab_pin.sym} 280 -10 0 0 {name=l25 lab=outn}
+C {lab_pin.sym} 280 10 0 0 {name=l26 lab=vb_cs}
+C {lab_pin.sym} 280 30 0 0 {name=l27 lab=vb_casc}
+C {lab_pin.sym} 520 -30 0 1 {name=l28 lab=ncs}
+C {lab_pin.sym} 520 -10 0 1 {name=l29 lab=vdd}
+C {lab_pin.sym} 520 10 0 1 {name=l30 lab=vss}

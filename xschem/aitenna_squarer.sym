@@ -1,0 +1,36 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -50 100 -50 {}
+L 4 -100 50 100 50 {}
+L 4 -100 -50 -100 50 {}
+L 4 100 -50 100 50 {}
+B 5 -122.5 -32.5 -117.5 -27.5 {name=outp dir=in}
+L 4 -120 -30 -100 -30 {}
+T {outp} -95 -36 0 0 0.2 0.2 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=outn dir=in}
+L 4 -120 -10 -100 -10 {}
+T {outn} -95 -16 0 0 0.2 0.2 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=vb_cs dir=in}
+L 4 -120 10 -100 10 {}
+T {vb_cs} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=vb_casc dir=in}
+L 4 -120 30 -100 30 {}
+T {vb_casc} -95 24 0 0 0.2 0.2 {}
+B 5 117.5 -32.5 122.5 -27.5 {name=ncs dir=out}
+L 4 100 -30 120 -30 {}
+T {ncs} 95 -36 0 1 0.2 0.2 {}
+B 5 117.5 -12.5 122.5 -7.5 {name=vdd dir=inout}
+L 4 100 -10 120 -10 {}
+T {vdd} 95 -16 0 1 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=vss dir=inout}
+L 4 100 10 120 10 {}
+T {vss} 95 4 0 1 0.2 0.2 {}
+T {@symname} -60 55 0 0 0.25 0.25 {}
+T {@name} -60 -75 0 0 0.25 0.25 {}

@@ -75,8 +75,12 @@ the band are fitted together with a DC term and a ramp (measure/model_fit.py). F
 and a3 agree with a fit over a whole 20 ns period within 0.4 % (one trial run at tt, made by hand
 outside signoff and not kept). A coefficient
 keeps its in-phase part, the projection that a polynomial without memory can hold, and its angle
-off the real axis is printed beside it. An a2 more than 45 degrees off the axis fails the fit,
-because the model's IIP2 rests on it.
+off the real axis is printed beside it. The quadrature parts are judged where the model's IIP2 rests
+on them, in the differential a2 (CG a2 less CS a2, printed as diff_a2_per_v). A fit whose
+differential a2 lies more than 45 degrees off the real axis fails, at either level. One path's angle
+alone decides nothing, because a path a2 near zero can lie at any angle: at ss_hot_lowres the CG a2
+of some mismatch samples is a few tenths of 1/V at up to 58 degrees, while their differential a2 of
+about 9.5 /V lies within 1.4 degrees of the axis.
 
 The AC and transient runs of one sample stay in one ngspice run (alterparam, reset), because separate
 decks draw the sample's mismatch onto other devices. KLU makes the transients about ten times
