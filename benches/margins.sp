@@ -31,6 +31,8 @@ set buffers = ( xbufp xbufn )
 set buffer_follower = xm1
 set buffer_sink_units = ( xm2 xm3 xm4 xm5 )
 set replica_feed_units = ( xmpg )
+set squarer_pair = ( xmsqp xmsqn )
+set squarer_reference = ( xmsqk xmsqi )
 
 op
 
@@ -233,6 +235,53 @@ foreach unit $replica_feed_units
   end
 end
 
+* squarer pair, PMOS with the body at vdd, both drains on ncs
+let drain_net = 1e9
+let drain_net = v(xdut.ncs)
+let margin_squarer_v = 10
+foreach unit $squarer_pair
+  set device = @m.xdut.xsq.{$unit}.msky130_fd_pr__pfet_01v8
+  let vds = 1e9
+  let vds = {$device}[vds]
+  if vds > 1e8
+    echo "no device xsq.$unit"
+    quit 1
+  end
+  let drain = v(vdd) + {$device}[vbs] - vds
+  if abs(drain - drain_net) > 0.01
+    echo "xsq.$unit is not a squarer device"
+    quit 1
+  end
+  let margin = abs(vds) - abs({$device}[vdsat])
+  if margin < margin_squarer_v
+    let margin_squarer_v = margin
+  end
+end
+
+* squarer reference and its cascode, which share one current
+let current_squarer = 1e9
+foreach unit $squarer_reference
+  set device = @m.xdut.xsq.{$unit}.msky130_fd_pr__nfet_01v8_lvt
+  let vds = 1e9
+  let vds = {$device}[vds]
+  if vds > 1e8
+    echo "no device xsq.$unit"
+    quit 1
+  end
+  let current = abs({$device}[id])
+  if current_squarer < 1e8
+    if abs(current - current_squarer) > 0.005 * current_squarer
+      echo "xsq.$unit does not carry the squarer reference current"
+      quit 1
+    end
+  end
+  let current_squarer = current
+  let margin = vds - {$device}[vdsat]
+  if margin < margin_squarer_v
+    let margin_squarer_v = margin
+  end
+end
+
 * mixer-input switches
 let switch_overdrive_v = 10
 foreach load xloadp xloadn
@@ -264,6 +313,7 @@ echo "margin_cs_v = $&margin_cs_v"
 echo "margin_casc_v = $&margin_casc_v"
 echo "margin_cg_v = $&margin_cg_v"
 echo "margin_replica_feed_v = $&margin_replica_feed_v"
+echo "margin_squarer_v = $&margin_squarer_v"
 echo "switch_overdrive_v = $&switch_overdrive_v"
 .endc
 .end

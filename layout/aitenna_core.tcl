@@ -9,6 +9,7 @@ set rcs_units 26
 set sink_units 6
 set buffer_sink_units 4
 set cc_plates 6
+set sq_units 6
 
 # unit geometry in um
 set unit_w 4.0
@@ -32,6 +33,14 @@ set cc_side 30.0
 set cc_columns 3
 set rb_l 14.0
 set pad_side 6.0
+set sq_w 4.0
+set sq_l 0.25
+set sq_nf 4
+set sq_pitch 2.9
+set sq_diode_nf 10
+set sq_res_l 25.0
+set sq_cascode_w 2.0
+set sq_sink_w 4.0
 
 # buffer-sink pitch from the finger pitch that the generator draws, with 0.96 um between units
 set bsink_pitch [expr {$bsink_nf * (2 * ceil(max($bsink_l, 0.185) / 2.0 / 0.005 - 1e-6) * 0.005 + 0.29) + 0.96}]
@@ -234,22 +243,23 @@ proc spread {positions count} {
 # gate stubs leave each bar at some of the strips that run the other way, to gtop and gbot.
 # The m1 bar spreads the gate current, so a few stubs a bar do, and fewer loops extract.
 # With edge set, the bottom stub leaves at the end strip, beside one drain riser only.
-proc mos_cell {name w l nf topc botc up ytop ybot {dummy 0} {gtop {}} {gbot {}} {stubs {1 1}} {edge 0}} {
+proc mos_cell {name w l nf topc botc up ytop ybot {dummy 0} {gtop {}} {gbot {}} {stubs {1 1}} {edge 0} {type nfet_01v8_lvt}} {
     global geo via_len
     if {$gtop eq ""} {set gtop $ytop}
     if {$gbot eq ""} {set gbot $ybot}
     load $name
     box values 0 0 0 0
-    sky130::sky130_fd_pr__nfet_01v8_lvt_draw [dict merge [sky130::sky130_fd_pr__nfet_01v8_lvt_defaults] \
+    sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] \
         [list w $w l $l nf $nf m 1 guard 0 topc $topc botc $botc min_allc 0]]
 
     # Place the strips where the kit's generator draws them. A gate contacted at one end only
-    # moves the device 0.155 um away from that end.
+    # moves the device away from that end, 0.155 um for an nfet and 0.18 um for a pfet.
+    set pmos [string match pfet* $type]
     set he [expr {ceil(max($l, 0.185) / 2.0 / 0.005 - 1e-6) * 0.005}]
     set dx [expr {2 * $he + 0.29}]
-    set yo [expr {($botc - $topc) * 0.155}]
+    set yo [expr {($botc - $topc) * ($pmos ? 0.18 : 0.155)}]
     set hw [expr {$w / 2.0}]
-    set yh [expr {$hw + 0.275}]
+    set yh [expr {$hw + ($pmos ? 0.32 : 0.275)}]
     set hh [expr {max($l, 0.33) / 2.0}]
     set x0 [expr {-$nf * $dx / 2.0}]
     set xg0 [expr {$x0 + $dx / 2.0 - $hh}]
@@ -374,6 +384,9 @@ puts "main row (A = CG, B = CS): [join $main_order {}]"
 puts "main row centroids: [centroids $main_order]"
 puts "load row (A = R_CG, B = R_CS): [join $load_order {}]"
 puts "load row centroids: [centroids $load_order]"
+set sq_order [concat D [centroid_order $sq_units $sq_units] D]
+puts "squarer row (A = MSQP, B = MSQN): [join $sq_order {}]"
+puts "squarer row centroids: [centroids $sq_order]"
 
 # bus stacks around the main row at y = 0
 set ring_gap 3.0
@@ -405,6 +418,18 @@ set bus(in_bot) [list [expr {$follower_y - 3.1 - $gate_bus}] [expr {$follower_y 
 bus_stack [expr {$follower_y - $follower_half_h}] -1 $bus_gap [list out 3.0 vb_buf_top 1.6]
 set bsink_y [expr {[lindex $bus(vb_buf_top) 0] - 4.0}]
 bus_stack $bsink_y -1 4.0 [list vb_buf_bot 1.6 vss_bottom 3.0]
+
+# Squarer row right of the load row, its vdd bus level with the upper half of the core's.
+# The squarer's sink stands on a vss strap along the bottom edge.
+set sq_y [expr {[lindex $bus(vdd) 1] + 5.0}]
+bus_stack $sq_y 1 2.6 [list ncs_sq 1.0 gap 0.6 vb_casc_sq $gate_bus]
+bus_stack $sq_y -1 2.6 [list sqp $gate_bus sqn $gate_bus vdd_sq 2.0]
+set bus(vss_strap) [list [expr {[lindex $bus(vss_bottom) 0] - 0.3}] [expr {[lindex $bus(vss_bottom) 0] + 0.9}]]
+set sq_sink_y [expr {[lindex $bus(vss_strap) 1] + 5.7}]
+set sq_cascode_y [expr {$sq_sink_y + 4.31}]
+set sq_jog_y [expr {$sq_cascode_y - 1.655}]
+bus_stack $sq_cascode_y 1 2.0 [list vb_sq_cascode $gate_bus vb_casc_cascode $gate_bus]
+bus_stack $sq_sink_y -1 3.0 [list vb_cs_sink $gate_bus]
 
 # cells
 puts "drawing unit cells"
@@ -457,6 +482,24 @@ mos_cell follower $follower_w $follower_l $follower_nf 1 1 inner $follower_top $
 mos_cell bsink $bsink_w $bsink_l $bsink_nf 1 1 inner [expr {[lindex [lower out] 1] + 0.1 - $bsink_y}] \
     [expr {[lindex [lower vss_bottom] 0] - $bsink_y}] 0 [expr {[lindex $bus(vb_buf_top) 0] + 0.83 - $bsink_y}] \
     [expr {[lindex $bus(vb_buf_bot) 1] - 0.83 - $bsink_y}] {1 1}
+
+# squarer pair unit, dummy and diode, with their gates fed from the bottom bar
+set sq_top [expr {[lindex $bus(ncs_sq) 0] + 0.83 - $sq_y}]
+set sq_bot [expr {[lindex $bus(vdd_sq) 1] - 0.83 - $sq_y}]
+mos_cell sq_unit $sq_w $sq_l $sq_nf 1 1 inner $sq_top $sq_bot 0 {} [expr {[lindex $bus(sqn) 1] - 0.83 - $sq_y}] {0 1} 0 pfet_01v8
+mos_cell sq_dummy $sq_w $sq_l $sq_nf 1 1 inner 0 0 1 {} {} {1 1} 0 pfet_01v8
+mos_cell sq_diode $sq_w $sq_l $sq_diode_nf 1 1 inner $sq_top $sq_bot 0 {} {} {2 0} 0 pfet_01v8
+
+# squarer cascode over its sink, joined on m2 at sq_jog_y
+mos_cell sq_cascode $sq_cascode_w $unit_l 1 1 0 outer [expr {[lindex $bus(vb_sq_cascode) 0] + 0.83 - $sq_cascode_y}] \
+    [expr {$sq_jog_y - 0.14 - $sq_cascode_y}] 0 [expr {[lindex $bus(vb_casc_cascode) 0] + 0.83 - $sq_cascode_y}] {} {1 0}
+mos_cell sq_sink $sq_sink_w $unit_l 1 0 1 outer [expr {$sq_jog_y + 0.14 - $sq_sink_y}] \
+    [expr {[lindex $bus(vss_strap) 1] - 0.1 - $sq_sink_y}] 0 {} [expr {[lindex $bus(vb_cs_sink) 1] - 0.83 - $sq_sink_y}] {0 1}
+
+load sq_res
+box values 0 0 0 0
+sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+    [list w 0.35 l $sq_res_l nx 1 m 1 guard 0]]
 
 # upper coupling capacitor plate with its bottom-plate contact strip removed
 load cc_upper
@@ -709,19 +752,24 @@ lassign [lindex $plates 0] x y
 lassign $bus(rfin) r0 r1
 rect m4 [expr {$bus_x1 - 3.0}] $r0 [expr {$x + $top_x0 + 1.0}] [expr {$y + $cc_side / 2.0}]
 
+# stack both ends of a narrow resistor up to m3
+proc res_ends {x y pad} {
+    foreach end {-1 1} {
+        set ye [expr {$y + $end * $pad}]
+        rect m1 [expr {$x - 0.3}] [expr {$ye - 0.8}] [expr {$x + 0.3}] [expr {$ye + 0.8}]
+        rect m2 [expr {$x - 0.3}] [expr {$ye - 0.8}] [expr {$x + 0.3}] [expr {$ye + 0.8}]
+        rect via1 [expr {$x - 0.13}] [expr {$ye - 0.6}] [expr {$x + 0.13}] [expr {$ye + 0.6}]
+        rect m3 [expr {$x - 0.3}] [expr {$ye - 0.8}] [expr {$x + 0.3}] [expr {$ye + 0.8}]
+        rect via2 [expr {$x - 0.14}] [expr {$ye - 0.6}] [expr {$x + 0.14}] [expr {$ye + 0.6}]
+    }
+}
+
 # R_B from the gcs sheet up to vb_cs, right of the coupling capacitor
 set rb_pad [expr {($rb_l - 0.16) / 2.0 + 1.1}]
 set rb_x [expr {$cc_x1 + 2.0}]
 set rb_y [expr {$rb_pad + 0.5}]
 place rb $rb_x $rb_y
-foreach end {-1 1} {
-    set y [expr {$rb_y + $end * $rb_pad}]
-    rect m1 [expr {$rb_x - 0.3}] [expr {$y - 0.8}] [expr {$rb_x + 0.3}] [expr {$y + 0.8}]
-    rect m2 [expr {$rb_x - 0.3}] [expr {$y - 0.8}] [expr {$rb_x + 0.3}] [expr {$y + 0.8}]
-    rect via1 [expr {$rb_x - 0.13}] [expr {$y - 0.6}] [expr {$rb_x + 0.13}] [expr {$y + 0.6}]
-    rect m3 [expr {$rb_x - 0.3}] [expr {$y - 0.8}] [expr {$rb_x + 0.3}] [expr {$y + 0.8}]
-    rect via2 [expr {$rb_x - 0.14}] [expr {$y - 0.6}] [expr {$rb_x + 0.14}] [expr {$y + 0.6}]
-}
+res_ends $rb_x $rb_y $rb_pad
 rect m3 [expr {$cc_x1 - 1.0}] [expr {$rb_y - $rb_pad - 0.8}] [expr {$rb_x + 0.3}] [expr {$rb_y - $rb_pad + 0.8}]
 
 # padding capacitor on ncs, bottom plate on the cascode ring
@@ -837,6 +885,184 @@ foreach {spine top bot} [list $spine_vg_cg vg_cg_top vg_cg_bot $spine_vb_casc vb
         lassign [inner $name] r0 r1
         via3 [expr {$x0 + 0.2}] $r0 [expr {$x1 - 0.2}] $r1
     }
+}
+
+# Squarer below the coupling capacitor. Its two capacitors are cc_plate copies, the one on
+# outn mirrored, with the upper plates tied down beyond the outer edges. The m5 ties keep
+# 1.6 um off the vss plane, and vdd_sq and the output tracks keep 1.34 um off the MIMs.
+puts "drawing the squarer"
+set sq_edge [expr {$cc_side / 2.0 + $cc_upper_x}]
+set sq_tie [expr {$tie_gap + $tie_h + 0.12}]
+set sqn_x [expr {$bus_x1 + 1.7 + $sq_tie + $sq_edge}]
+set sqp_x [expr {$sqn_x + $cc_pitch_x}]
+set sq_axis [expr {($sqn_x + $sqp_x) / 2.0}]
+set sq_cap_y [expr {[lindex $bus(vdd_sq) 0] - 1.84 - $cc_side / 2.0}]
+place cc_plate $sqn_x $sq_cap_y h
+place cc_plate $sqp_x $sq_cap_y
+set sq_drop {}
+foreach x [list $sqn_x $sqp_x] side {-1 1} {
+    set edge [expr {$x + $side * $sq_edge}]
+    set tie_x [expr {$edge + $side * ($tie_gap + $tie_h / 2.0)}]
+    plane_tie $tie_x [expr {$sq_cap_y - $tie_half - 0.1}] [expr {$sq_cap_y + $tie_half + 0.1}] [expr {$tie_h / 2.0}]
+    set near [expr {$edge - $side * 1.0}]
+    set far [expr {$edge + $side * $sq_tie}]
+    rect m5 [expr {min($near, $far)}] [expr {$sq_cap_y - $tie_half - 0.12}] [expr {max($near, $far)}] [expr {$sq_cap_y + $tie_half + 0.12}]
+    rect m3 [expr {min($x, $far)}] [expr {$sq_cap_y - $cc_y}] [expr {max($x, $far)}] [expr {$sq_cap_y + $cc_y}]
+    lappend sq_drop $tie_x
+}
+
+# gate nodes down to the tie sheets on m2, under vdd_sq and the output tracks
+set tab_top [expr {[lindex $bus(vdd_sq) 0] - 0.5}]
+foreach x $sq_drop name {sqn sqp} {
+    rect m3 [expr {$x - 0.8}] [expr {$sq_cap_y + $tie_half}] [expr {$x + 0.8}] $tab_top
+    rect m2 [expr {$x - 0.3}] [expr {$tab_top - 1.0}] [expr {$x + 0.3}] [expr {[lindex $bus($name) 1] - 0.1}]
+    via2 $x [expr {$tab_top - 0.9}] [expr {$tab_top - 0.1}] 0.3
+    via2 $x {*}[inner $name] 0.3
+}
+
+# pair between dummies, then the diode, in one n-well ring on vdd
+set sq_x0 [expr {[lindex $sq_drop 0] + 3.0}]
+set i 0
+foreach unit $sq_order {
+    set x [expr {$sq_x0 + $i * $sq_pitch}]
+    if {$unit eq "D"} {
+        place sq_dummy $x $sq_y
+        rect m1 [expr {$x - $geo(sq_dummy,half)}] [expr {$sq_y + $geo(sq_dummy,top)}] \
+            [expr {$x + $geo(sq_dummy,half)}] [expr {$sq_y + $ring_gap}]
+    } else {
+        place sq_unit $x $sq_y
+        land sq_unit $x up {*}[inner ncs_sq]
+        land sq_unit $x down {*}[inner vdd_sq]
+        land sq_unit $x gbot {*}[inner [expr {$unit eq "A" ? "sqp" : "sqn"}]]
+    }
+    incr i
+}
+set sq_x1 [expr {$sq_x0 + ($i - 1) * $sq_pitch}]
+set diode_x [expr {$sq_x1 + $geo(sq_unit,half) + 1.0 + $geo(sq_diode,half)}]
+place sq_diode $diode_x $sq_y
+land sq_diode $diode_x up {*}[inner ncs_sq]
+land sq_diode $diode_x gtop {*}[inner ncs_sq]
+land sq_diode $diode_x down {*}[inner vdd_sq]
+set sq_ring_x0 [expr {$sq_x0 - $geo(sq_unit,half) - 0.7}]
+set sq_ring_x1 [expr {$diode_x + $geo(sq_diode,half) + 0.7}]
+tap_ring $sq_ring_x0 [expr {$sq_y - $ring_gap}] $sq_ring_x1 [expr {$sq_y + $ring_gap}] n
+rect nwell [expr {$sq_ring_x0 - 0.6}] [expr {$sq_y - $ring_gap - 0.6}] [expr {$sq_ring_x1 + 0.6}] [expr {$sq_y + $ring_gap + 0.6}]
+set y [expr {$sq_y - $ring_gap}]
+lassign [inner vdd_sq] r0 r1
+foreach x [list $sq_ring_x0 $sq_ring_x1] {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.5}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.4}] [expr {$x + 0.13}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.14}] [expr {$r1 - $land_len - 0.05}] [expr {$x + 0.14}] [expr {$y + 0.2}]
+    via2 $x [expr {$r1 - $land_len}] $r1
+}
+
+# coupling resistors right of the capacitors, tops on their gate buses, bottoms joined on vb_sq
+set sq_pad [expr {($sq_res_l - 0.16) / 2.0 + 1.1}]
+set res_top [expr {[lindex $bus(vdd_sq) 0] - 0.8}]
+set res_y [expr {$res_top - $sq_pad}]
+set res_bot [expr {$res_y - $sq_pad}]
+set res_x [list [expr {[lindex $sq_drop 1] + 3.0}] [expr {[lindex $sq_drop 1] + 6.0}]]
+foreach x $res_x name {sqn sqp} {
+    place sq_res $x $res_y
+    res_ends $x $res_y $sq_pad
+    rect m3 [expr {$x - 0.3}] $res_top [expr {$x + 0.3}] [lindex $bus($name) 1]
+}
+set vb_sq_x [expr {[lindex $res_x 1] + 2.5}]
+rect m3 [expr {[lindex $res_x 0] - 0.3}] [expr {$res_bot - 0.4}] [expr {$vb_sq_x + 0.4}] [expr {$res_bot + 0.4}]
+rect m3 [expr {$vb_sq_x - 0.4}] [expr {$res_bot - 0.4}] [expr {$vb_sq_x + 0.4}] [lindex $bus(ncs_sq) 1]
+
+# squarer cascode and sink in their own p-tap ring
+set stack_x [expr {$vb_sq_x + 4.5}]
+set vb_casc_x [expr {$stack_x + 2.6}]
+place sq_cascode $stack_x $sq_cascode_y
+place sq_sink $stack_x $sq_sink_y
+land sq_cascode $stack_x up {*}[inner vb_sq_cascode]
+land sq_cascode $stack_x gtop {*}[inner vb_casc_cascode]
+land sq_sink $stack_x gbot {*}[inner vb_cs_sink]
+rect m2 [expr {$stack_x - 0.38}] [expr {$sq_jog_y - 0.14}] [expr {$stack_x + 0.38}] [expr {$sq_jog_y + 0.14}]
+set ring_bot [expr {$sq_sink_y - 3.0}]
+tap_ring [expr {$stack_x - 2.0}] $ring_bot [expr {$stack_x + 2.0}] [expr {$sq_cascode_y + 2.0}]
+rect m2 [expr {$stack_x + 0.1}] [expr {[lindex $bus(vss_strap) 1] - 0.1}] [expr {$stack_x + 1.0}] [expr {$ring_bot - 0.3}]
+set x [expr {$stack_x - 2.0}]
+rect m1 [expr {$x - 0.13}] [expr {$ring_bot - 0.5}] [expr {$x + 0.13}] [expr {$ring_bot + 0.2}]
+rect via1 [expr {$x - 0.13}] [expr {$ring_bot - 0.4}] [expr {$x + 0.13}] [expr {$ring_bot + 0.1}]
+rect m2 [expr {$x - 0.14}] [lindex $bus(vss_strap) 0] [expr {$x + 0.14}] [expr {$ring_bot + 0.2}]
+
+# vss strap along the bottom edge from the lower vss bus
+set x [expr {$hx1 + $bh}]
+lassign $bus(vss_bottom) y0 y1
+rect m3 $x $y0 [expr {$x + 4.0}] $y1
+rect m2 [expr {$x + 1.0}] [lindex $bus(vss_strap) 0] [expr {$stack_x + 2.3}] [lindex $bus(vss_strap) 1]
+via2 [expr {$x + 2.5}] [expr {$y0 + 0.1}] [expr {[lindex $bus(vss_strap) 1] - 0.1}] 1.0
+
+# squarer buses
+lassign $bus(vdd_sq) y0 y1
+rect m3 [expr {$bus_x1 - 3.0}] $y0 [expr {$sq_ring_x1 + 0.3}] $y1
+lassign $bus(ncs_sq) y0 y1
+rect m3 [expr {$bus_x1 - 3.0}] $y0 [expr {$sq_x1 - $sq_pitch + $geo(sq_unit,half) + 0.2}] $y1
+rect m3 [expr {$diode_x - $geo(sq_diode,half) - 0.2}] $y0 [expr {$vb_sq_x + 0.4}] $y1
+lassign $bus(sqp) y0 y1
+rect m3 [expr {$sq_ring_x0 - 0.3}] $y0 [expr {[lindex $res_x 1] + 0.3}] $y1
+lassign $bus(sqn) y0 y1
+rect m3 [expr {[lindex $sq_drop 0] - 0.6}] $y0 [expr {[lindex $res_x 0] + 0.3}] $y1
+lassign $bus(vb_casc_sq) y0 y1
+rect m3 [expr {$bus_x1 - 0.6}] $y0 [expr {$vb_casc_x + 0.4}] $y1
+rect m3 [expr {$vb_casc_x - 0.4}] [lindex $bus(vb_casc_cascode) 0] [expr {$vb_casc_x + 0.4}] $y1
+lassign $bus(vb_sq_cascode) y0 y1
+rect m3 [expr {$vb_sq_x - 0.4}] $y0 [expr {$stack_x + 0.06}] $y1
+lassign $bus(vb_casc_cascode) y0 y1
+rect m3 [expr {$stack_x - 0.06}] $y0 [expr {$vb_casc_x + 0.4}] $y1
+
+# ncs down to the squarer on m4
+set x [expr {$bus_x1 - 2.5}]
+rect m4 [expr {$x - 0.4}] [lindex $bus(ncs_sq) 0] [expr {$x + 0.4}] [lindex $bus(ncs) 1]
+foreach name {ncs ncs_sq} {
+    lassign [inner $name] r0 r1
+    via3 [expr {$x - 0.3}] $r0 [expr {$x + 0.3}] $r1
+}
+
+# vb_casc from the end of its upper bus over the padding capacitor on m4, along nx on m3, then down on m4
+lassign $bus(vb_casc_top) y0 y1
+set x [expr {$casc_x1 + 0.3}]
+via3 [expr {$x - 0.8}] [expr {$y0 + 0.1}] [expr {$x - 0.2}] [expr {$y1 - 0.1}]
+rect m4 [expr {$x - 0.9}] $y0 [expr {$pad_x + 5.6}] $y1
+via3 [expr {$pad_x + 4.6}] [expr {$y0 + 0.1}] [expr {$pad_x + 5.5}] [expr {$y1 - 0.1}]
+rect m3 [expr {$pad_x + 4.5}] $y0 [expr {$bus_x1 + 0.1}] $y1
+via3 [expr {$bus_x1 - 0.5}] [expr {$y0 + 0.1}] [expr {$bus_x1 - 0.1}] [expr {$y1 - 0.1}]
+lassign [inner vb_casc_sq] r0 r1
+via3 [expr {$bus_x1 - 0.5}] $r0 [expr {$bus_x1 - 0.1}] $r1
+rect m4 [expr {$bus_x1 - 0.6}] [expr {$r0 - 0.1}] $bus_x1 $y1
+
+# vb_cs from the top of R_B down the right edge on m4
+set y [expr {$rb_y + $rb_pad}]
+set x [expr {$cc_x1 + 0.8}]
+rect m3 [expr {$x - 0.4}] [expr {$y - 0.4}] $rb_x [expr {$y + 0.4}]
+via3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+rect m4 [expr {$x - 0.4}] [lindex $bus(vb_cs_sink) 0] [expr {$x + 0.4}] [expr {$y + 0.4}]
+lassign [inner vb_cs_sink] r0 r1
+via3 [expr {$x - 0.3}] $r0 [expr {$x + 0.3}] $r1
+rect m3 [expr {$stack_x - 0.54}] [lindex $bus(vb_cs_sink) 0] [expr {$x + 0.4}] [lindex $bus(vb_cs_sink) 1]
+
+# Route outp and outn on m4 above the out bus, below the follower straps, then up past the
+# buffers and along vdd_sq into the upper plates' inner corners. The outp route is the outer
+# one of the pair, so the two never cross. KLayout counts each route as part of its MIM's
+# bottom plate and keeps the two 1.2 um apart, so both run along the edges of vdd_sq.
+set track_w 0.4
+lassign $bus(out) o0 o1
+set o_mid [expr {($o0 + $o1) / 2.0}]
+lassign $bus(vdd_sq) v0 v1
+set feed_y [expr {$sq_cap_y + $cc_side / 2.0 - 0.6}]
+foreach tap [list [expr {$gx1 + $bh - 1.2}] [expr {$hx0 - $bh + 1.2}]] \
+        rise [list [expr {$hx1 + $bh + 1.5}] [expr {$hx1 + $bh + 3.5}]] \
+        low [list [expr {$o1 + 1.7}] $o1] \
+        high [list [expr {$v1 - $track_w}] [expr {$v0 - 0.1}]] \
+        feed [list [expr {$sq_axis + 2.3}] [expr {$sq_axis - 2.3}]] {
+    via3 [expr {$tap - 0.4}] [expr {$o_mid + 0.3}] [expr {$tap + 0.4}] [expr {$o1 - 0.2}]
+    rect m4 [expr {$tap - 0.5}] [expr {$o_mid + 0.2}] [expr {$tap + 0.5}] [expr {$low + $track_w}]
+    rect m4 [expr {$tap - 0.5}] $low [expr {$rise + $track_w / 2.0}] [expr {$low + $track_w}]
+    rect m4 [expr {$rise - $track_w / 2.0}] $low [expr {$rise + $track_w / 2.0}] [expr {$high + $track_w}]
+    rect m4 [expr {$rise - $track_w / 2.0}] $high [expr {$feed + 0.6}] [expr {$high + $track_w}]
+    rect m4 [expr {$feed - 0.6}] $feed_y [expr {$feed + 0.6}] [expr {$high + $track_w}]
 }
 
 # vss plane on m5 from the main row down to the buffer sinks

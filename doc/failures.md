@@ -300,3 +300,41 @@ LVS first found the drain and source of MSP (0.42/10 um) on nets of their own. T
 cut to the strip length less 0.24 um, 0.18 um for a 0.42 um strip, below the 0.26 um that a via1
 needs, so Magic wrote no cut. Every strip via is now at least 0.26 um long, centred on a strip that
 is shorter than the usual via.
+
+## IIP2 attempt 1: a partial cascode costs balance before S11
+
+The first attempt to raise IIP2 from +4.8 dBm removed cascode units from the CS stage, so that
+`nx` swings and the cross term of drain current in Vgs and Vds cancels part of M_CS's own a2
+("Wideband Balun-LNA With Simultaneous Output Balancing, Noise-Canceling and Distortion-Canceling",
+section on the CS stage's linearity). It was judged on the schematic netlists (`signoff sim
+--schematic` of the iip2, iip2_fm, ac, noise, margins and imbalance benches, runs not kept), with
+the CS replica in the bias cut from 3 to 1 cascode unit to keep the unit currents within 1.2 %.
+
+| cascode units, R_CS units | IIP2 at tt / ss_hot (dBm) | S11 at ff_hot_high | CS path loss at tt | imbalance row at ss_hot_lowres |
+|---|---|---|---|---|
+| 17, 26 (as built) | +4.19 / +5.08 | -12.64 dB | | -0.15 to +0.35 dB |
+| 8, 25 | +6.24 / +7.47 | about -12.4 dB | 0.22 dB | +0.13 to +0.42 dB |
+| 6, 24 | +7.57 / +9.25 | -12.28 dB | 0.73 dB | +0.53 to +0.74 dB, missed |
+| 5, 26 | +9.96 / +11.76 | -12.22 dB | 1.14 dB | not run |
+
+Once `nx` swings, the CS path loses gain to M_CS's output conductance, and more at the higher
+current density of ss_hot_lowres than at ss_hot. No whole count of load units centres both
+corners, so 6 units miss the imbalance row at ss_hot_lowres before the crossing's S11 binds, and
+5 units bring IM2 down to 1.93 dB per dB near the null that M_CS nearing triode makes. Eight
+units hold every row for +2.05 dB. The attempt was not kept, because attempt 3 gives far more
+without the S11, IIP3 and balance that the cascode costs.
+
+## IIP2 attempt 2: overdrive runs out of power
+
+The second attempt raised the current density of the CS units, with the CG units following
+(design review R3.4), using the power left under the 39 mW target. It was judged as attempt 1.
+
+| CS / CG units, vb_cs mirror fingers | density | IIP2 at tt / ss_hot (dBm) | power at tt (schematic) | NF at ss_hot_lowres (schematic) | lowest margin |
+|---|---|---|---|---|---|
+| 34 / 8, 42 (as built) | 1 | +4.19 / +5.08 | 38.83 mW | 4.075 dB | replica feed 55.7 mV |
+| 30 / 7, 48 | 1.14 | +5.10 / +5.95 | 39.17 mW | 4.094 dB | replica feed 55.7 mV |
+| 26 / 6, 56 | 1.33 | +6.36 / +7.15 | 39.62 mW | 4.133 dB | CG sink 57.8 mV (ss_cold) |
+
+The best step, +2.17 dB at both tone pairs, takes the extracted power to about 38.9 mW and the
+extracted NF at ss_hot_lowres to about 4.67 dB (each the schematic change added to the extracted
+figure), so it leaves no margin for anything else. It was not kept.
