@@ -33,7 +33,7 @@ set cc_side 30.0
 set cc_columns 3
 set rb_l 14.0
 set pad_side 6.0
-set sq_w 4.0
+set sq_w 4.5
 set sq_l 0.25
 set sq_nf 4
 set sq_pitch 2.9
@@ -426,6 +426,7 @@ bus_stack $sq_y 1 2.6 [list ncs_sq 1.0 gap 0.6 vb_casc_sq $gate_bus]
 bus_stack $sq_y -1 2.6 [list sqp $gate_bus sqn $gate_bus vdd_sq 2.0]
 set bus(vss_strap) [list [expr {[lindex $bus(vss_bottom) 0] - 0.3}] [expr {[lindex $bus(vss_bottom) 0] + 0.9}]]
 set sq_sink_y [expr {[lindex $bus(vss_strap) 1] + 5.7}]
+# leave 1 um of field between the two diffusions for the m2 jog on nsq
 set sq_cascode_y [expr {$sq_sink_y + 4.31}]
 set sq_jog_y [expr {$sq_cascode_y - 1.655}]
 bus_stack $sq_cascode_y 1 2.0 [list vb_sq_cascode $gate_bus vb_casc_cascode $gate_bus]

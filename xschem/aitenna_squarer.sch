@@ -6,7 +6,7 @@ S {}
 E {}
 T {Output squarer} -400 -360 0 0 0.5 0.5 {}
 T {A PMOS pair with its gates coupled from outp and outn and both drains on ncs: the odd terms of the two devices cancel, and their square term enters outn only, with the opposite sign to the CS stage's own a2} -400 -300 0 0 0.25 0.25 {}
-T {MSQP, MSQN: 96/0.25 um in 24 fingers each, which leaves about a tenth of the differential a2 at tt; a wider pair nulls it, but the pair's fourth-order term then makes IM2 grow faster than 2:1. The outputs swing about 4.4 times the CS gate, so each device needs only about 1 % of the CS gm} -400 -270 0 0 0.25 0.25 {}
+T {MSQP, MSQN: 108/0.25 um in 24 fingers each, set on the extracted core, where the outputs' delay leaves a quadrature residual that a wider pair does not remove; wider still, the pair's fourth-order term makes IM2 grow faster than 2:1 at ff_cold. The outputs swing about 4.4 times the CS gate, so each device needs only about 1 % of the CS gm} -400 -270 0 0 0.25 0.25 {}
 T {L = 0.25 um, because both drains swing with ncs, and at 0.15 um the drain terms give the pair a cubic as large as one device's} -400 -240 0 0 0.25 0.25 {}
 T {CSQP, CSQN: m3 and m4 MIM stacked, 30 x 30 um, about 3.6 pF against about 0.25 pF of gate, bottom plates on the gates; RSQP, RSQN: about 27 kohm (L = 25 um), so the coupling corner is near 1.6 MHz, far below the FM pair} -400 -210 0 0 0.25 0.25 {}
 T {MSQI under MSQK: one CS finger under a half-width cascode, at the CS stage's own density, so the pair's a2 follows the CS stage's over the corners; MSQR mirrors it to the pair at 2.4 times its width. With en low vb_cs is at vss and the squarer draws nothing} -400 -180 0 0 0.25 0.25 {}
@@ -17,7 +17,7 @@ C {ipin.sym} -400 -30 0 0 {name=p4 lab=vb_casc}
 C {opin.sym} -300 -120 0 0 {name=p5 lab=ncs}
 C {iopin.sym} -300 -90 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -300 -60 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MSQP L=0.25 W=96 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MSQP L=0.25 W=108 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -25,7 +25,7 @@ C {lab_pin.sym} 20 130 0 0 {name=l1 lab=ncs}
 C {lab_pin.sym} -20 100 0 0 {name=l2 lab=sqp}
 C {lab_pin.sym} 20 70 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 100 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MSQN L=0.25 W=96 nf=24 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 100 0 0 {name=MSQN L=0.25 W=108 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -53,7 +53,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -160 250 0 0 {name=RSQN L=25 model=res_hig
 C {lab_pin.sym} -160 220 0 0 {name=l20 lab=sqn}
 C {lab_pin.sym} -160 280 0 0 {name=l21 lab=vb_sq}
 C {lab_pin.sym} -180 250 0 0 {name=l22 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MSQR L=0.25 W=40 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MSQR L=0.25 W=45 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
