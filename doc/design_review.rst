@@ -497,3 +497,114 @@ R4.5 came from the review of the second-order plan, B1 to B3 from the runs of th
      - The leaf's filter capacitors are square plates of at most 30 um with the same total area
        (CFG nine of 24 um, CFK and CFB four of 25.5 um, CFC and CFA four of 20 um).
      - LVS of aitenna_biasgen.
+
+Review of the second-order plan
+-------------------------------
+
+The plan for raising IIP2 and for the macro was reviewed by one reviewer who had no part in it,
+with short runs of single devices and of the CS stage on the kit's models. R4.5 is listed with the
+bias layout step above. The figures in the last two columns come from ``signoff sim`` of the named
+benches on the extracted core and bias at every corner, on the tree that closed this step, and the
+clean-clone ``signoff run`` printed the same rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The partial cascode buys its cross term with Miller capacitance at the CS gate, and its null
+       comes from M_CS nearing triode, which moves with the corner.
+     - serious
+     - Tried as the first IIP2 attempt (doc/failures.md). Eight cascode units gave +2.05 dB at tt,
+       six missed the imbalance row at ss_hot_lowres before S11 bound, so it was not kept.
+     - rows iip2 and iip2_fm (transistor two-tone at every corner), s11, s11_fast_hot, imbalance;
+       ``make crossings``.
+   * - R4.2
+     - Overdrive reaches 15 dB only at about twice the CS current.
+     - serious
+     - Tried as the second attempt with the CG density following. +2.17 dB for 0.8 mW left no
+       margin in power or NF, so it was not kept.
+     - rows power, nf, imbalance and the margin rows.
+   * - R4.3
+     - A PMOS CS in parallel needs about 1 pF more at rfin.
+     - serious
+     - Lever dropped. The squarer that the design carries adds nothing at rfin or at the CS gate.
+     - rows s11 and s11_fast_hot.
+   * - R4.4
+     - Post-distortion in the followers is too weak and depends on frequency, so a memoryless model
+       would show a cancellation that the circuit does not have.
+     - serious
+     - Every attempt was judged by transistor two-tone runs at both tone pairs. The squarer is not a
+       follower term. It reads +24.50 dBm at 450/550 MHz and +25.46 dBm at the FM pair at tt, and the
+       two pairs agree within 1.3 dB at every corner.
+     - rows iip2 and iip2_fm at every corner; ``make iip2-check``.
+   * - R4.6
+     - The budget's follower and bias currents were off.
+     - minor
+     - Corrected in the plan.
+     - ``margins.supply_ma`` at every corner.
+   * - R4.7
+     - The flat macro has one parasitics key.
+     - minor
+     - Open until the macro is drawn in the next step. Both drawn cells use "rc" today.
+     - signoff/aitenna.toml (both cells "rc").
+   * - R4.8
+     - The model's reference would be a netlist that no row simulates once the macro exists.
+     - minor
+     - Open until the macro is drawn in the next step.
+     - rows model_verilator and model_icarus.
+   * - R4.9
+     - Mismatch was named as the IIP2 floor, but the samples spread only 0.3 dB.
+     - minor
+     - True of the design before the squarer. With the squarer, the mismatch spread of the residual
+       (sigma about 0.5 /V) is the floor of the stretch row.
+     - row iip2_model at 60 samples; signoff/pending.
+
+Findings of the IIP2 step
+-------------------------
+
+These come from the runs of this step and were not reviewed by anyone outside the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The model's fit refused a sample whose CG a2, a few tenths of 1/V, lay 58 degrees off the
+       real axis, so the stretch row was not measured at all.
+     - serious
+     - The quadrature is judged in the differential a2 (CG less CS), on which the model's IIP2 rests.
+     - tests/test_model_fit.py (known answers in both orders); row iip2_model.
+   * - I2
+     - With the squarer, IM2 at ff_cold grew 2.34 dB per dB at 12.5 and 25 mV EMF a tone, from the
+       pair's fourth-order term.
+     - serious
+     - The iip2 and iip2_fm benches read at 6.25 and 12.5 mV, with the 1.8 to 2.2 slope check kept.
+     - rows iip2 and iip2_fm at ff_cold (slope 2.08).
+   * - I3
+     - On the extracted core the squarer's residual keeps a quadrature part of about 0.58 /V, from
+       the outputs' delay, and 5 ss_hot samples of the model's fit are refused for it.
+     - minor
+     - Stated. The stretch row stays open with its figure.
+     - signoff/pending; ``model_iip2.diff_a2_angle_deg``.
+   * - I4
+     - The extracted outputs differ in phase by up to 8 degrees near 946 MHz, against under 1.3
+       degrees on the schematic. At 900 MHz and tt, rfin to ncg lags 14.4 degrees more than on the
+       schematic and rfin to ncs 7.6 degrees more (a probe deck run once, not kept), so most of it
+       is the extracted ncg net, whose wiring capacitance works into R_CG (6 load units against 26
+       for R_CS).
+     - minor
+     - Not changed. The ac bench prints ``phase_900_deg`` and ``phase_worst_deg``. With the squarer
+       the worst over the band is 5.73 degrees at tt (7.96 before) and 6.96 degrees at ss_hot, still
+       over the plan's 5 degrees.
+     - ``ac.phase_worst_deg`` at every corner.

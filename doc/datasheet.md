@@ -12,7 +12,7 @@ passive-mixer input, a 1 pF MIM capacitor to a 10/0.15 um nfet_01v8 switch with 
 ## Where the figures come from
 
 Every figure in the performance tables comes from `signoff run signoff/aitenna.toml`, run by
-`make check` on this tree, unless a column says otherwise. Each row states its source:
+`make check` in the clean-clone CI run of this tree (1287 s), unless a column says otherwise. Each row states its source:
 
 - extracted: the top level `aitenna`, that is the drawn core `aitenna_core` and the drawn bias
   `aitenna_biasgen`, each extracted by Magic with resistance and capacitance, joined by the
@@ -51,43 +51,46 @@ Every figure in the performance tables comes from `signoff run signoff/aitenna.t
 
 | row | source | limit | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain, lowest in band (dB) | extracted | at least 13 | 18.38 | 18.27 | 17.61 | 18.03 | 18.01 |
-| S11, highest in band (dB) | extracted | at most -10 | -13.01 | -11.90 | -13.35 | -13.75 | -13.30 |
-| NF, highest in band (dB) | extracted | at most 4.8 | 3.55 | 4.48 | 4.61 | 3.09 | 2.92 |
-| gain of a 500 MHz tone from enable (dB) | extracted | at least 13 | 18.44 | 18.46 | 17.65 | 18.09 | 18.13 |
-| settling from enable (ns) | extracted | at most 5000 | 1859 | 2491 | 1608 | 1501 | 1408 |
-| settling from a supply ramp (ns) | extracted | at most 5000 | 1726 | 2309 | 1399 | 1321 | 1264 |
-| IIP3, 450 and 550 MHz (dBm) | schematic | at least -10 | 8.34 | 4.98 | 1.72 | 6.32 | 8.40 |
+| gain, lowest in band (dB) | extracted | at least 13 | 18.36 | 18.16 | 17.60 | 18.02 | 17.98 |
+| S11, highest in band (dB) | extracted | at most -10 | -12.94 | -11.84 | -13.27 | -13.67 | -13.22 |
+| NF, highest in band (dB) | extracted | at most 4.8 | 3.52 | 4.47 | 4.57 | 3.05 | 2.88 |
+| IIP2, 450 and 550 MHz, 100 MHz product (dBm) | extracted | at least +16.8 (project row) | 24.50 | 25.76 | 23.83 | 19.88 | 28.79 |
+| IIP2, FM pair 96 and 104 MHz, 200 MHz sum (dBm) | extracted | at least +18.1 (project row) | 25.46 | 24.73 | 24.81 | 21.13 | 30.06 |
+| gain of a 500 MHz tone from enable (dB) | extracted | at least 13 | 18.40 | 18.42 | 17.63 | 18.08 | 18.09 |
+| settling from enable (ns) | extracted | at most 5000 | 1859 | 2491 | 1609 | 1501 | 1407 |
+| settling from a supply ramp (ns) | extracted | at most 5000 | 1726 | 2310 | 1400 | 1320 | 1263 |
+| IIP3, 450 and 550 MHz (dBm) | schematic | at least -10 | 7.08 | 3.06 | 1.46 | 9.03 | 5.87 |
 | bias core loop gain (dB) | schematic | at most -3 | -7.88 | -8.07 | -7.62 | -7.59 | -7.83 |
 | bias core loop gain, drawn bias (dB) | extracted bias | at most -3 | -7.86 | | -7.60 | | -7.82 |
 | mixer switch overdrive (V) | schematic | at least 0.4 | 1.09 | 0.98 | 0.98 | 0.84 | 1.24 |
 | input resistance at 150 MHz (ohm) | extracted | | 55.7 | 65.2 | 53.2 | 47.0 | 49.3 |
-| gcs/rfin at 500 MHz (dB) | extracted | | -0.42 | -0.37 | -0.47 | -0.47 | -0.48 |
-| outp over outn at 900 MHz (dB) | extracted | | -0.29 | -0.44 | -0.12 | 0.29 | -0.49 |
+| gcs/rfin at 500 MHz (dB) | extracted | | -0.43 | -0.38 | -0.48 | -0.48 | -0.49 |
+| outp over outn at 900 MHz (dB) | extracted | | -0.12 | -0.21 | 0.01 | 0.41 | -0.35 |
+| outp against -outn at 900 MHz (degrees) | extracted | | -5.43 | -6.63 | -5.11 | -5.10 | -4.09 |
+| the same, largest over the band (degrees) | extracted | | 5.73 | 6.96 | 5.39 | 5.38 | 4.32 |
 
 The noise figure is highest at 1 GHz at every corner. The drawn bias's loop gain is the row
 bias_loop_drawn of `signoff run signoff/aitenna_biasgen.toml`, at that configuration's three
-corners, with the loop cut by connection in the extracted bias (doc/bias.md). The last three rows
-are printed by the ac bench and gate nothing. gcs/rfin is the loss of the coupling divider from rfin to the CS gates, which
+corners, with the loop cut by connection in the extracted bias (doc/bias.md). The last five rows
+are printed by the ac bench and gate nothing. The phase rows miss the plan's 5 degrees at four corners; most of the lag is on the extracted ncg net (doc/design_review.rst, I4). gcs/rfin is the loss of the coupling divider from rfin to the CS gates, which
 refers the CS noise up by its square.
 
 | row | source | limit | figure |
 |---|---|---|---|
-| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples at ss_hot | schematic | within 0.6 dB | -0.30 to +0.30 dB (samples -0.15 to +0.21 dB) |
-| the same at ss_hot_lowres | schematic | within 0.6 dB | -0.15 to +0.35 dB (samples -0.04 to +0.28 dB) |
-| NF at 500 MHz below the common-gate baseline, tt | schematic | at least 1.0 dB | 2.19 dB |
-| supply power, tt | extracted | at most 40 mW | 38.1 mW |
-| NF at ff, 1.62 V, 125 C, low poly (row nf_fast_hot) | extracted | at most 4.8 dB | 4.44 dB |
-| S11 at ff, 1.62 V, 125 C, low poly (row s11_fast_hot) | extracted | at most -10 dB | -12.42 dB |
-| NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.31 dB |
-| model's gain error at 500 MHz, Verilator (row model_verilator) | model against extracted | at most 0.5 dB | 0.034 dB (ss_hot), 0.014 to 0.034 dB at the five corners |
-| model's gain error at 500 MHz, Icarus (row model_icarus) | model against extracted | at most 0.5 dB | 0.034 dB (ss_hot), the same as Verilator at every corner |
-| IIP2 of the model at the worst of 30 mismatch samples (stretch row iip2_model) | model | at least +20 dBm | not measured: the fit refused ss_hot_lowres sample 10 (its CG a2 lies 57.7 to 57.8 degrees off the real axis, from run to run); of the 59 it read, +5.44 dBm at ss_hot (samples +5.44 to +5.89 dBm) and +7.62 dBm at ss_hot_lowres (+7.62 to +8.60 dBm), missed |
+| imbalance at 900 MHz, mean and 3 sigma of 30 mismatch samples at ss_hot | schematic | within 0.6 dB | -0.19 to +0.39 dB (samples -0.05 to +0.31 dB) |
+| the same at ss_hot_lowres | schematic | within 0.6 dB | -0.10 to +0.40 dB (samples +0.01 to +0.34 dB) |
+| NF at 500 MHz below the common-gate baseline, tt | schematic | at least 1.0 dB | 2.23 dB |
+| supply power, tt | extracted | at most 40 mW | 38.2 mW |
+| NF at ff, 1.62 V, 125 C, low poly (row nf_fast_hot) | extracted | at most 4.8 dB | 4.41 dB |
+| S11 at ff, 1.62 V, 125 C, low poly (row s11_fast_hot) | extracted | at most -10 dB | -12.35 dB |
+| NF at 500 MHz, tt (stretch row) | extracted | at most 3.5 dB | 3.28 dB |
+| model's gain error at 500 MHz, Verilator (row model_verilator) | model against extracted | at most 0.5 dB | 0.039 dB (ss_hot), 0.017 to 0.039 dB at the five corners |
+| model's gain error at 500 MHz, Icarus (row model_icarus) | model against extracted | at most 0.5 dB | 0.039 dB (ss_hot), the same as Verilator at every corner |
+| IIP2 of the model at the worst of 30 mismatch samples (stretch row iip2_model) | model | at least +20 dBm | not measured: the fit refused ss_hot samples 1, 5, 24, 28 and 30, whose differential a2 lies 47 to 70 degrees off the real axis; of the 55 it read, +19.56 dBm at ss_hot (samples +19.56 to +30.77 dBm) and +19.23 dBm at ss_hot_lowres (+19.23 to +27.95 dBm), missed |
 
-The imbalance samples differ from those of earlier trees, although no device of the signal path
-changed: the bias leaf's five filter capacitors are now 25 MIM plates, and the kit draws a mismatch
-for each capacitor, so every sample is a different draw. The nominal balance on the schematic is
-unchanged (table below).
+The squarer moves the nominal balance at 900 MHz by +0.08 to +0.13 dB at every corner, because its
+pair passes a little of the outputs' common mode into ncs, so the imbalance samples sit about 0.1 dB
+higher than before it.
 
 ### Balance and unit current
 
@@ -98,30 +101,30 @@ in each stage on the schematic leaves.
 
 | corner | CG unit (uA) | CS unit (uA) | CS over CG | balance at 900 MHz, schematic (dB) | balance at 900 MHz, extracted (dB) |
 |---|---|---|---|---|---|
-| tt | 182.1 | 185.3 | 1.018 | -0.06 | -0.29 |
-| ss_hot | 187.1 | 186.4 | 0.996 | 0.00 | -0.44 |
-| ss_hot_lowres | 259.4 | 259.8 | 1.002 | 0.07 | -0.12 |
-| ss_cold | 177.8 | 179.6 | 1.011 | 0.45 | 0.29 |
-| ff_cold | 189.6 | 204.1 | 1.076 | -0.44 | -0.49 |
+| tt | 182.1 | 185.4 | 1.018 | 0.02 | -0.12 |
+| ss_hot | 187.1 | 186.4 | 0.997 | 0.10 | -0.21 |
+| ss_hot_lowres | 259.4 | 259.9 | 1.002 | 0.12 | 0.01 |
+| ss_cold | 177.7 | 179.7 | 1.011 | 0.49 | 0.41 |
+| ff_cold | 189.6 | 204.3 | 1.077 | -0.35 | -0.35 |
 
-The schematic balance comes from `signoff sim signoff/aitenna.toml ac --schematic` at each corner
+The schematic balance comes from `signoff sim benches/main.toml ac --schematic` at each corner
 on this tree, the extracted one from the signoff run. At ff_cold the supply is 1.98 V, and the short-channel
 error of the mirrors (doc/failures.md) moves the CS units 8 % above the CG units.
 
 ### Schematic against extracted
 
 The table below puts the same rows on the schematic (core and bias) beside the extracted figures
-above. The schematic rows come from `signoff sim signoff/aitenna.toml ac --schematic` and `... noise
+above. The schematic rows come from `signoff sim benches/main.toml ac --schematic` and `... noise
 --schematic` at each corner on this tree.
 
 | row | source | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| gain (dB) | schematic | 18.76 | 18.80 | 18.00 | 18.46 | 18.43 |
-| gain (dB) | extracted | 18.38 | 18.27 | 17.61 | 18.03 | 18.01 |
-| S11 (dB) | schematic | -15.98 | -14.18 | -16.26 | -15.96 | -16.19 |
-| S11 (dB) | extracted | -13.01 | -11.90 | -13.35 | -13.75 | -13.30 |
-| NF (dB) | schematic | 3.08 | 3.92 | 4.07 | 2.66 | 2.52 |
-| NF (dB) | extracted | 3.55 | 4.48 | 4.61 | 3.09 | 2.92 |
+| gain (dB) | schematic | 18.73 | 18.78 | 17.99 | 18.45 | 18.39 |
+| gain (dB) | extracted | 18.36 | 18.16 | 17.60 | 18.02 | 17.98 |
+| S11 (dB) | schematic | -15.96 | -14.15 | -16.25 | -15.96 | -16.18 |
+| S11 (dB) | extracted | -12.94 | -11.84 | -13.27 | -13.67 | -13.22 |
+| NF (dB) | schematic | 3.05 | 3.90 | 4.03 | 2.62 | 2.47 |
+| NF (dB) | extracted | 3.52 | 4.47 | 4.57 | 3.05 | 2.88 |
 
 ![Gain and S11 at tt](gain_s11_tt.png)
 
@@ -141,32 +144,40 @@ through its gain.
 
 | figure | source | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| gain at 500 MHz (dB) | extracted | 18.43 | 18.39 | 17.65 | 18.10 | 18.13 |
-| gain at 500 MHz (dB) | model | 18.45 | 18.43 | 17.67 | 18.11 | 18.15 |
-| CG path a1 from the pin | model | 4.154 | 4.218 | 3.833 | 4.102 | 3.901 |
-| CS path a1 from the pin | model | -4.147 | -4.181 | -3.760 | -3.862 | -4.044 |
-| CG pole pair f0 (GHz), Q | model | 1.82, 0.74 | 1.74, 0.66 | 1.88, 0.74 | 1.85, 0.76 | 1.92, 0.81 |
-| CS pole pair f0 (GHz), Q | model | 2.04, 0.82 | 1.99, 0.74 | 2.09, 0.81 | 2.07, 0.83 | 2.10, 0.89 |
-| CG path a2 (1/V), a3 (1/V^2) | model | -6.2, -39 | -4.7, -51 | -1.3, -58 | -6.9, -54 | -5.5, -36 |
-| CS path a2 (1/V), a3 (1/V^2) | model | -21.3, -51 | -17.6, -31 | -11.0, 8.4 | -23.2, -72 | -20.7, -45 |
-| path balance at 500 MHz (dB) | model | -0.07 | -0.07 | 0.09 | 0.46 | -0.36 |
-| input-referred noise (nV/sqrt(Hz)) | model | 0.957 | 1.128 | 1.170 | 0.870 | 0.844 |
-| NF at 500 MHz (dB) | extracted | 3.31 | 4.13 | 4.33 | 2.89 | 2.76 |
-| NF at 500 MHz (dB) | model | 3.31 | 4.12 | 4.32 | 2.89 | 2.76 |
-| IIP2, nominal (dBm) | model | 4.79 | 5.56 | 8.00 | 4.46 | 4.91 |
+| gain at 500 MHz (dB) | extracted | 18.40 | 18.35 | 17.63 | 18.08 | 18.09 |
+| gain at 500 MHz (dB) | model | 18.42 | 18.39 | 17.65 | 18.10 | 18.11 |
+| CG path a1 from the pin | model | 4.153 | 4.216 | 3.830 | 4.100 | 3.899 |
+| CS path a1 from the pin | model | -4.129 | -4.167 | -3.754 | -3.858 | -4.018 |
+| CG pole pair f0 (GHz), Q | model | 1.76, 0.75 | 1.67, 0.67 | 1.81, 0.74 | 1.79, 0.77 | 1.87, 0.81 |
+| CS pole pair f0 (GHz), Q | model | 1.93, 0.78 | 1.86, 0.70 | 1.98, 0.78 | 1.97, 0.79 | 2.01, 0.85 |
+| CG path a2 (1/V), a3 (1/V^2) | model | -6.2, -40 | -4.6, -51 | -1.3, -59 | -6.9, -54 | -5.6, -37 |
+| CS path a2 (1/V), a3 (1/V^2) | model | -7.4, -28 | -5.5, -12 | -2.9, 12 | -9.3, -54 | -6.3, -16 |
+| differential a2 (1/V), its angle off the real axis (degrees) | model | 1.13, 15 | 0.86, 24 | 1.56, 10 | 2.37, 5 | 0.68, 15 |
+| path balance at 500 MHz (dB) | model | 0.01 | 0.02 | 0.14 | 0.50 | -0.28 |
+| input-referred noise (nV/sqrt(Hz)) | model | 0.950 | 1.127 | 1.161 | 0.863 | 0.835 |
+| NF at 500 MHz (dB) | extracted | 3.28 | 4.13 | 4.29 | 2.86 | 2.72 |
+| NF at 500 MHz (dB) | model | 3.27 | 4.12 | 4.28 | 2.85 | 2.71 |
+| IIP2, nominal (dBm) | model | 27.3 | 29.0 | 23.9 | 21.2 | 31.9 |
+| IIP2, 450 and 550 MHz (dBm) | extracted | 24.50 | 25.76 | 23.83 | 19.88 | 28.79 |
+| IIP2, FM pair (dBm) | extracted | 25.46 | 24.73 | 24.81 | 21.13 | 30.06 |
 
-The transistors' two-tone IIP2 of the whole circuit at tt, 450 and 550 MHz at 12.5 and 25 mV EMF a
-tone, is +4.76 dBm with IM2 growing 2.00 dB per dB (`make iip2-check`, run once on this tree, with
-the extracted core and bias). The model reads +4.79 dBm at tt in the model bench, whose a2 is taken
-to zero amplitude from two levels, and +4.86 dBm in the model_iip2 bench at the nominal tt sample
-(the same `make iip2-check`), whose a2 comes from the 25 mV level alone. The CS path's own a2 sets
-the figure. The CG path's a2 referred to the pin is under a third to a ninth of it, because the
-CG's nonlinear current is cancelled through the source, so the differential a2 (the CG path's less
-the CS path's) is 70 to 89 % of the CS path's alone.
+The transistors' two-tone IIP2 of the whole circuit comes from the iip2 and iip2_fm benches of the
+same signoff run, read at 6.25 and 12.5 mV EMF a tone with IM2 growing 2.00 to 2.08 dB per dB. The
+model bench takes each a2 to zero amplitude from the 25 and 50 mV levels. The model_iip2 bench,
+whose a2 comes from the 25 mV level alone, reads +25.01 dBm at 450/550 MHz and +24.51 dBm at the
+FM pair at the nominal tt sample, against +24.50 and +25.44 dBm on the transistors (one run of
+`make iip2-check` on this tree). The CS path's a2 is now mostly cancelled by the output squarer,
+which injects its square term into the CS path alone. The differential a2 (the CG path's less the
+CS path's) is what is left, 4 to 16 % of its value before the squarer (1.13 against 15.1 /V at
+tt), and part of it lies in quadrature, which the model does not hold.
 
-At the CS path's a3 at ss_hot and ss_hot_lowres, 78 and 36 degrees off the real axis, the stage
-shows memory that a polynomial cannot hold. The model keeps the in-phase part, and no figure of the
-model bench uses a3.
+| stretch row iip2_model, model at 30 mismatch samples | ss_hot | ss_hot_lowres |
+|---|---|---|
+| samples read | 25 (1, 5, 24, 28 and 30 refused) | 30 |
+| IIP2, worst to best (dBm) | +19.56 to +30.77 | +19.23 to +27.95 |
+
+The CS path's a3 lies 18 to 55 degrees off the real axis at the five corners. The model keeps the
+in-phase part, and no figure of the model bench uses a3.
 
 ![Model against transistors at tt](model_gain_tt.png)
 
@@ -182,8 +193,11 @@ differential gain.
 .noise run with device contributions, at tt and ss_hot_lowres. It runs the schematic leaves, the
 same leaves with the finger gate resistance that the kit's models leave out, and the whole circuit
 with the extracted core and the extracted bias, where the wiring resistance of each net is its own
-term. The tables below are from one run of `make noise-budget` on this tree. The bias block, its
-devices and its wiring, falls under "other".
+term. The tables below are from one run of `make noise-budget` on the tree before the output
+squarer and were not run again in full. In a partial run on this tree (schematic leaves, tt) the
+squarer's devices added 0.0056 to F - 1 at 500 MHz and 0.0058 at 1 GHz, which `make noise-budget`
+counts under "other" with a line for each device. The bias block, its devices and its wiring, falls
+under "other".
 
 | block | tt, schematic | tt, extracted | ss_hot_lowres, schematic | ss_hot_lowres, extracted |
 |---|---|---|---|---|
@@ -229,8 +243,9 @@ carries part of this resistance in its gcs wiring, so the two must not be added.
 
 The core is drawn by layout/aitenna_core.tcl (`make layout`) and judged by
 `signoff run signoff/aitenna_core.toml`: no DRC violation in the kit's KLayout deck or in Magic's
-full rules, and LVS matches 127 devices and 10 ports. The cell is 28,509 um², and its extraction
-holds 2730 fF of wiring. doc/layout.md describes the floorplan and the matching.
+full rules, and LVS matches 138 devices and 10 ports. The cell is 28,509 um², and its extraction
+holds 3341 fF of wiring (2730 fF before the output squarer, which fills the free area below C_C).
+doc/layout.md describes the floorplan and the matching.
 
 ![Bias layout](aitenna_biasgen.png)
 
@@ -244,35 +259,37 @@ the core's 4/0.15 um unit. doc/bias.md describes the floorplan, the orders and t
 tracks of the outputs.
 
 The two cells take 70,817 um² together, before the top level that joins them is drawn. The figures
-are from `signoff run --release` of each configuration on this tree. The pictures are drawn by
+are from the clean-clone CI run of this tree. The pictures are drawn by
 doc/plot_layout.py from the GDS that `make layout` writes.
 
 ## Operating point
 
 The levels below are the averages that the function bench prints just before its tone starts, on
 the extracted core and bias. The margins are Vds - Vdsat of the lowest unit of each group (|Vds| - |Vdsat|
-for XMPG), from the margins bench on the schematic leaves, each held to at least 50 mV by a row.
+for XMPG and the squarer pair), from the margins bench on the schematic leaves, each held to at
+least 50 mV by a row. The squarer column is the lowest of its pair, its reference and its cascode.
+Both tables are from the clean-clone CI run of this tree.
 
 | corner | rfin (V) | vg_cg (V) | ncg (V) | ncs (V) | outp (V) | outn (V) | supply (mA) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.54 | 1.26 | 1.43 | 1.44 | 0.75 | 0.76 | 21.20 |
-| ss_hot | 0.63 | 1.39 | 1.17 | 1.17 | 0.48 | 0.48 | 21.35 |
-| ss_hot_lowres | 0.64 | 1.43 | 1.15 | 1.17 | 0.43 | 0.45 | 28.95 |
-| ss_cold | 0.41 | 1.20 | 1.32 | 1.33 | 0.57 | 0.58 | 20.27 |
-| ff_cold | 0.51 | 1.17 | 1.66 | 1.65 | 0.99 | 0.99 | 22.81 |
+| tt | 0.54 | 1.26 | 1.43 | 1.44 | 0.75 | 0.77 | 21.25 |
+| ss_hot | 0.63 | 1.39 | 1.17 | 1.17 | 0.48 | 0.49 | 21.42 |
+| ss_hot_lowres | 0.64 | 1.43 | 1.15 | 1.17 | 0.43 | 0.46 | 29.04 |
+| ss_cold | 0.41 | 1.20 | 1.32 | 1.33 | 0.57 | 0.58 | 20.33 |
+| ff_cold | 0.51 | 1.17 | 1.66 | 1.65 | 0.99 | 0.99 | 22.87 |
 
-| corner | vdd - vg_cg (V) | CG sink (V) | CS (V) | cascode (V) | buffer sink (V) | XMPG (V) |
-|---|---|---|---|---|---|---|
-| tt | 0.53 | 0.126 | 0.318 | 0.861 | 0.547 | 0.445 |
-| ss_hot | 0.22 | 0.106 | 0.345 | 0.479 | 0.203 | 0.111 |
-| ss_hot_lowres | 0.18 | 0.082 | 0.344 | 0.418 | 0.116 | 0.056 |
-| ss_cold | 0.41 | 0.072 | 0.274 | 0.849 | 0.408 | 0.340 |
-| ff_cold | 0.80 | 0.155 | 0.305 | 1.143 | 0.816 | 0.725 |
+| corner | vdd - vg_cg (V) | CG sink (V) | CS (V) | cascode (V) | buffer sink (V) | XMPG (V) | squarer (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.53 | 0.126 | 0.318 | 0.871 | 0.547 | 0.445 | 0.260 |
+| ss_hot | 0.22 | 0.106 | 0.346 | 0.492 | 0.203 | 0.111 | 0.174 |
+| ss_hot_lowres | 0.18 | 0.082 | 0.344 | 0.432 | 0.116 | 0.056 | 0.106 |
+| ss_cold | 0.41 | 0.072 | 0.274 | 0.856 | 0.408 | 0.340 | 0.111 |
+| ff_cold | 0.80 | 0.155 | 0.305 | 1.150 | 0.823 | 0.725 | 0.246 |
 
 ## Design summary
 
 The stage currents are the design values that the mirror ratios set, with the unit currents that
-the margins bench reads at tt. The bias takes the rest of the 21.2 mA that the function bench reads
+the margins bench reads at tt. The bias takes the rest of the 21.25 mA that the function bench reads
 at tt.
 
 | block | devices | current at tt |
@@ -280,4 +297,5 @@ at tt.
 | CG stage | 8 units nfet_01v8_lvt 16/0.15 um (4 fingers), load 6 res_high_po 2.85 x 12 um units, sink 6 units of 40/0.25 um each over a 2.85 x 10.2 um resistor | 1.46 mA (8 x 182 uA) |
 | CS stage | 34 units, cascode 17 units, load 26 resistor units, C_C six 30 x 30 um cap_mim_m3_1 plates each under a 30 x 30 um cap_mim_m3_2 plate, R_B 15 kohm | 6.3 mA (34 x 185 uA) |
 | buffers | follower 360/0.15 um in 72 fingers with body on source, sink 4 units of 80/0.45 um | 5.7 mA each |
+| output squarer | pair of pfet_01v8 108/0.25 um (24 fingers each), gates coupled from outp and outn by 30 x 30 um stacked MIM pairs and biased through 25 um res_high_po_0p35, drains on ncs; reference nfet_01v8_lvt 4/0.15 um under a 2/0.15 um cascode into a pfet_01v8 45/0.25 um diode | about 0.05 mA in its reference, by the mirror ratios; the pair's 0.22 mA flows into ncs and replaces part of the R_CS current |
 | bias | K = 8 constant-gm core, start-up, enable, replicas, the CG replica's low-Vdsat leg and RC filters (doc/bias.md) | 2.44 mA, drawn (bias_drawn bench) |

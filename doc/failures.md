@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, the next six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners, the next five from building the real-number model, and the last four from drawing the bias block.
+Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, the next six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners, the next five from building the real-number model, the next four from drawing the bias block, and the last three from the attempts to raise IIP2.
 
 ## CG gain 2.4 dB low with the gate on a bare replica
 
@@ -338,3 +338,40 @@ The second attempt raised the current density of the CS units, with the CG units
 The best step, +2.17 dB at both tone pairs, takes the extracted power to about 38.9 mW and the
 extracted NF at ss_hot_lowres to about 4.67 dB (each the schematic change added to the extracted
 figure), so it leaves no margin for anything else. It was not kept.
+
+## IIP2 attempt 3: a squarer on the outputs, and its limits
+
+The third attempt, which the design now carries, adds the leaf aitenna_squarer: a PMOS pair with
+its gates coupled from outp and outn and both drains on ncs. The odd terms of the two devices
+cancel, and their square term enters outn only, with the opposite sign to the CS stage's own a2.
+Its reference is one CS finger under a half-width cascode, so its strength follows the CS stage's
+current density over the corners. It adds nothing at rfin or at the CS gate, 0.1 mW, and about
+30 fF on each output beyond its own coupling capacitor.
+
+Three things limited it, each seen in `signoff sim` runs of the iip2, iip2_fm and model_iip2
+benches:
+
+- With the first two-tone levels, 12.5 and 25 mV EMF a tone, IM2 at ff_cold grew 2.34 dB per dB
+  on the schematic, because the residual there is so small that the pair's fourth-order term shows
+  at -26 dBm a tone. Both benches now read IIP2 at 6.25 and 12.5 mV (-38 and -32 dBm), where it
+  grows 2.00 to 2.08 dB per dB at every corner. The figures do not change where the slope was
+  already 2:1 (+23.7 against +23.6 dBm at tt on the schematic).
+- A 96 um pair, sized on the schematic, gained only 17.5 dB at tt on the extracted core against
+  19.5 dB on the schematic, and a wider pair gained less there than on the schematic. The extracted
+  outputs lag the input by about twice the schematic's delay, so the square term that the pair
+  makes from the outputs arrives at the 100 MHz product a few degrees late, and the residual keeps
+  a quadrature part of about 0.58 /V (model bench, ss_hot). The pair is 108 um, the widest at which
+  IM2 still grows 2:1 at ff_cold. A pair of 112 um on the schematic already read 1.81 dB per dB at
+  ff_cold and 2.19 at ss_hot_lowres.
+- The mismatch samples now spread the residual by about 0.5 /V (sigma), more than its nominal
+  in-phase part at ss_hot, so the stretch row reads +19.23 dBm at its worst sample and the model's
+  fit refuses 5 of the ss_hot samples, whose differential a2 lies 47 to 70 degrees off the real axis.
+
+| | IIP2 450/550 MHz (dBm) | IIP2 FM pair (dBm) | NF, highest (dB) | S11, highest (dB) |
+|---|---|---|---|---|
+| before, extracted, tt | +4.76 | +4.75 | 3.55 | -13.01 |
+| squarer 108 um, extracted, tt | +24.50 | +25.46 | 3.52 | -12.95 |
+| squarer 108 um, extracted, worst corner | +19.88 (ss_cold) | +21.13 (ss_cold) | 4.57 (ss_hot_lowres) | -11.84 (ss_hot) |
+
+The extracted figures come from `signoff sim` of each bench at every corner on the tree that this
+note describes, before the clean-clone CI run.

@@ -1,6 +1,6 @@
 # Core layout
 
-The core `aitenna_core` is one drawn cell that holds the CG stage with its sink, the cascoded CS stage with C_C, R_B and the padding capacitor, and both output followers with their sinks. The bias block stays a schematic. The cell is drawn by one Magic Tcl script, `layout/aitenna_core.tcl`, from the kit's device generators, with plain placement loops and hand-placed straps. Its schematic `xschem/aitenna_core.sch` instantiates the leaf schematics, so LVS compares the drawing with the same leaves that the schematic benches simulate.
+The core `aitenna_core` is one drawn cell that holds the CG stage with its sink, the cascoded CS stage with C_C, R_B and the padding capacitor, both output followers with their sinks, and the output squarer. The bias block stays a schematic. The cell is drawn by one Magic Tcl script, `layout/aitenna_core.tcl`, from the kit's device generators, with plain placement loops and hand-placed straps. Its schematic `xschem/aitenna_core.sch` instantiates the leaf schematics, so LVS compares the drawing with the same leaves that the schematic benches simulate.
 
 ![Core layout](aitenna_core.png)
 
@@ -25,6 +25,19 @@ The `gcs` buses lie nearest the main row, over its tap ring, and run on m4. The 
 C_C is six stacked pairs of MIM capacitors in two rows of three, one row on each side of the `gcs` buses. Each pair is a 30 x 30 um cap_mim_m3_1 with a 30 x 30 um cap_mim_m3_2 over it. The middle plate on m4 carries `rfin`, and the outer plates on m3 and m5 carry `gcs`. The m3 plates form one sheet, and the m4 plates are joined across the gaps and fed from the `rfin` bus. Magic keeps via3 0.08 um off the upper MIM, so the top-plate contacts of the lower MIM lie in one strip along its left edge, and the upper MIM starts 0.08 um to the right of that strip. The upper MIM therefore overhangs the lower one by 0.6 um on the right. The m5 plate of each upper MIM runs out past the outer edge of its row onto a via4, m4 and via3 stack that ties it to the m3 sheet. That m4 is kept 1.34 um off the upper MIM, as Magic requires for m4 of another net. The `rfin` feed covers the upper half of the first plate's contact strip, because Magic's resistance extraction carries the current along the strip at the contact's resistance and gave 35 ohm in series with C_C from a feed only as wide as the bus. R_B (L = 14 um) stands along the right edge of C_C, from the sheet up to `vb_cs`.
 
 Every gate finger of the CG, CS, cascode, follower and buffer-sink units is contacted at both ends, and the CG sink at one end. The kit's generator alternates the contacts of fingers at L = 0.15 um, so the script asks for both and joins the heads with poly, li and m1 bars. The m1 bar spreads the gate current along the unit, so one to three stubs a bar feed it. A CS or CG unit has one stub on each bar, the bottom one at the end strip, beside a single drain riser. The follower gate buses lie over the follower's own rings, and the `ncg` and `ncs` straps on m4 join the buses above and below each follower.
+
+The squarer fills the space below C_C, to the right of the load row and the followers, so the cell
+keeps its size. Its pair (MSQP as A, MSQN as B, six units of four 4.5 um fingers each) stands in one
+n-well row in the order `DBABABAABABABD`, whose two centroids coincide, with the diode MSQR at the
+right end of the same ring. Its two coupling capacitors sit side by side below the row, each a
+stacked pair drawn as C_C is, with the middle m4 plate on the output and the outer plates on the
+gate node, and the outn one mirrored. The two 25 um bias resistors stand as mirrored copies to their
+right, and MSQK over MSQI in a p-tap ring of their own near the right edge. The output routes to the
+capacitors run along the two edges of the `vdd` bus, 1.2 um apart, because KLayout's deck counts each
+route as part of its MIM's bottom plate. The outp route is about 12 um longer than the outn one, as
+the outp follower lies further away, and carries about 7 fF more. The squarer adds about 30 fF of
+load on each output and 52 fF on `ncs`, besides the 149 fF of fringe that lies across each coupling
+capacitor.
 
 ## Supplies and substrate
 

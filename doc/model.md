@@ -99,14 +99,29 @@ back bin by bin through the fitted gain from 300 to 700 MHz, beside the transist
 
 `model_iip2` (benches/model_iip2.py) runs at each of the 30 mismatch samples at ss_hot and
 ss_hot_lowres. It fits a1, the poles and a2 of both paths from one AC run and one two-tone level
-(25 mV) of that sample, runs 450 and 550 MHz tones at 10 and 31.6 mV EMF through the Verilator model,
-and prints iip2_dbm from the 100 MHz product, failing when the product does not grow 1.9 to 2.1 dB
-per dB.
+(25 mV) of that sample, runs 450 and 550 MHz tones and then the FM pair at 96 and 104 MHz, each at
+10 and 31.6 mV EMF, through the Verilator model, and prints iip2_dbm from the 100 MHz product and
+iip2_fm_dbm from the 200 MHz sum product, failing when a product does not grow 1.9 to 2.1 dB per dB.
 
-`make iip2-check` runs the transistor two-tone IIP2 of the whole circuit at tt (benches/iip2.sp,
-12.5 and 25 mV EMF, a whole 20 ns period read) and the model_iip2 bench at the nominal tt sample.
+`make iip2-check` runs the transistor two-tone IIP2 of the whole circuit at tt at both tone pairs
+(benches/iip2.sp and benches/iip2_fm.sp, 6.25 and 12.5 mV EMF, a whole period of each pair's grid
+read after settling) and the model_iip2 bench at the nominal tt sample. The same transistor benches
+run at every corner in signoff/aitenna.toml (rows iip2 and iip2_fm).
 
-On this tree, with the core and the bias extracted, the transistors read +4.76 dBm with IM2 growing
-2.00 dB per dB, and the model_iip2 bench at the nominal tt sample +4.86 dBm (one run of `make
-iip2-check`). The model bench reads +4.79 dBm at tt in the signoff run, because it takes a2 to zero
-amplitude from two levels where model_iip2 uses the 25 mV level alone.
+| tt, extracted core and bias, one run of `make iip2-check` | 450/550 MHz (dBm) | FM pair (dBm) |
+|---|---|---|
+| transistors | +24.50 | +25.44 |
+| model, model_iip2 at the nominal sample | +25.01 | +24.51 |
+
+The model bench prints a higher figure at tt (model_iip2_dbm, +27.2 dBm in the CI run), because it takes each a2
+to zero amplitude from the 25 and 50 mV levels, and with the squarer the differential a2 is a small
+difference of two paths' a2 of 6 to 7 /V, which that extrapolation moves by a few tenths of 1/V.
+
+The model has no memory, so it gives the same second-order coefficient to every tone pair, and
+differs between them only through its linear poles and input network. It therefore cannot follow a
+difference that the circuit makes between the 100 MHz difference product and the 200 MHz sum
+product. On transistors (rows iip2 and iip2_fm in the clean-clone CI run) that difference is 0.96 dB
+at tt and at most 1.3 dB over the corners (ss_cold, +19.88 against +21.13 dBm). The model also keeps only the in-phase part of each a2. With
+the squarer the residual differential a2 keeps a quadrature part of about 0.58 /V, from the delay
+of the outputs that drive the squarer, so at some ss_hot samples the residual is mostly quadrature
+and the fit refuses them (doc/failures.md).
