@@ -136,11 +136,13 @@ Verilog image from the same sources in model/.
 the measurement code and the model, runs `signoff run` on every configuration in signoff/, and prints
 signoff/pending. It is the test command that CI runs (`bash .ci/run`).
 
-A whole `bash .ci/run` took 1287 s on this 8-core machine, in a fresh clone with an empty HOME and
+A whole `bash .ci/run` took 1437 s on this 8-core machine, in a fresh clone with an empty HOME and
 only the shared specification folder beside it, so the lock check ran (install, netlists, both
 layouts, the model's two builds, 276 tests and the three signoff runs with their planted faults),
 against the aim of 30 minutes. Of it, the spec check of signoff/aitenna.toml, which holds the model
-benches and the two-tone IIP2 benches at every corner, took 989 s and its faults check 178 s.
+benches and the two-tone IIP2 benches at every corner, took 1116 s and its faults check 195 s. An
+earlier clean-clone run of the same design, before the documents were brought up to date, took
+1287 s and printed the same figures.
 
 `make noise-budget` prints the excess noise factor by block at 500 MHz and at 1 GHz, the top of the
 band, at tt and ss_hot_lowres. It runs the schematic leaves, the same leaves with the estimated

@@ -12,7 +12,7 @@ passive-mixer input, a 1 pF MIM capacitor to a 10/0.15 um nfet_01v8 switch with 
 ## Where the figures come from
 
 Every figure in the performance tables comes from `signoff run signoff/aitenna.toml`, run by
-`make check` in the clean-clone CI run of this tree (1287 s), unless a column says otherwise. Each row states its source:
+`make check` in the clean-clone CI run of this tree (1437 s), unless a column says otherwise. Each row states its source:
 
 - extracted: the top level `aitenna`, that is the drawn core `aitenna_core` and the drawn bias
   `aitenna_biasgen`, each extracted by Magic with resistance and capacitance, joined by the
