@@ -73,8 +73,8 @@ The CS stage's own second-order term, which the noise-cancelling balun does not 
 cancelled by the output squarer (xschem/aitenna_squarer.sch): a PMOS pair whose gates are coupled
 from outp and outn and whose drains both sit on ncs, so its square term enters outn alone with the
 opposite sign. Its reference runs at the CS stage's current density, so it follows the CS stage over
-the corners. It raised the transistors' two-tone IIP2 of the whole circuit at tt from +4.76 to
-+24.50 dBm at 450 and 550 MHz and to +25.46 dBm for two FM carriers at 96 and 104 MHz, whose sum
+the corners. It raised the transistors' two-tone IIP2 of the whole circuit at tt from +4.76 dBm (`make
+iip2-check` on the tree before it, at 12.5 and 25 mV EMF) to +24.50 dBm at 450 and 550 MHz and to +25.46 dBm for two FM carriers at 96 and 104 MHz, whose sum
 falls in DAB band III. Both are read at 6.25 and 12.5 mV EMF a tone with IM2 growing 2:1, at every
 corner in CI (rows iip2 and iip2_fm, held 3 dB under the worst corner, ss_cold). The squarer costs
 0.1 mW and no S11, and it moved the noise figure by less than 0.05 dB. doc/failures.md records the
@@ -84,7 +84,7 @@ figures, and doc/design_review.rst the review's findings R4.1 to R4.9.
 The model agrees with the transistors' gain at 500 MHz within 0.017 to 0.039 dB at the five
 corners, the same in Verilator and Icarus, and its noise figure at 500 MHz within 0.01 dB. Its
 IIP2 at the nominal tt sample, +25.01 dBm at 450/550 MHz and +24.51 dBm at the FM pair, lies within
-1 dB of the transistors (+24.50 and +25.44 dBm) (one run of `make iip2-check` on this tree). The stretch row iip2_model
+1 dB of the transistors, +24.50 and +25.44 dBm (one run of `make iip2-check` on this tree). The stretch row iip2_model
 (+20 dBm at the worst of 60 mismatch samples) is missed. With the squarer, the mismatch spread of
 the residual second-order term sets it (+19.23 dBm at the worst of the 55 samples read), and the
 fit refuses 5 ss_hot samples whose residual is mostly quadrature, which a model without memory

@@ -1,6 +1,6 @@
 # Design failures
 
-Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, the next six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners, the next five from building the real-number model, the next four from drawing the bias block, and the last three from the attempts to raise IIP2.
+Each note gives what was seen, its cause and the fix that the design now carries. The first three were seen while sizing, in a flat ngspice netlist of the core at tt with ideal bias currents and in single-device noise runs, none of which is kept in the project. The buffer note comes from the first complete `signoff run signoff/aitenna.toml`, the trapezoidal note from a transient bench of the bias block alone that has since been removed, the next two from the resizing for noise and match, the next three from the first extracted runs of the drawn core, the next six from the step that closed the noise figure at 1 GHz and the imbalance at both slow, hot corners, the next five from building the real-number model, the next four from drawing the bias block, and the last five from the attempts to raise IIP2 and the squarer's build.
 
 ## CG gain 2.4 dB low with the gate on a bare replica
 
@@ -375,3 +375,17 @@ benches:
 
 The extracted figures come from `signoff sim` of each bench at every corner on the tree that this
 note describes, before the clean-clone CI run.
+
+## Squarer diode wider in the layout than in the sheet
+
+When the pair was widened from 96 to 108 um by the finger width in layout/aitenna_core.tcl, LVS
+found MSQR at 45 um in the layout against 40 um in the sheet, because the diode is drawn from the
+same finger width. The sheet now holds 45 um, which keeps the pair at 2.4 times the diode's width
+and so at the current density that the extracted runs were made with.
+
+## Margins bench stopped on a device current inside a condition
+
+The first squarer section of benches/margins.sp compared `{$device}[id]` inside an `if`, and
+ngspice reported the vector as not available, so the run stopped and every margin row went
+unmeasured. The current is now taken into a vector with `let` first and compared after, as the
+other groups do.

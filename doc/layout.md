@@ -37,7 +37,9 @@ capacitors run along the two edges of the `vdd` bus, 1.2 um apart, because KLayo
 route as part of its MIM's bottom plate. The outp route is about 12 um longer than the outn one, as
 the outp follower lies further away, and carries about 7 fF more. The squarer adds about 30 fF of
 load on each output and 52 fF on `ncs`, besides the 149 fF of fringe that lies across each coupling
-capacitor.
+capacitor. MSQI's source reaches `vss` through an m2 strap about 90 um long and 1.2 um wide along
+the bottom edge, roughly 10 to 12 ohm by hand estimate, which lowers the squarer's bias by about 1 %.
+That estimate has not been checked by a simulation of its own, and the extracted rows carry it.
 
 ## Supplies and substrate
 
@@ -101,12 +103,12 @@ The table gives the resistance of each net between the points named, with equal 
 
 ## Extraction
 
-`signoff run signoff/aitenna_core.toml` extracts the core with resistance and capacitance and simulates its one row, the differential gain from `rfin` to the loaded outputs at 500 MHz, with the bias from the drawn bias cell aitenna_biasgen, extracted the same way. The table gives the figures of `signoff run --release signoff/aitenna_core.toml` on this tree beside the same bench on the schematic (`signoff sim signoff/aitenna_core.toml core_gain --schematic`), run at each corner on this tree.
+`signoff run signoff/aitenna_core.toml` extracts the core with resistance and capacitance and simulates its one row, the differential gain from `rfin` to the loaded outputs at 500 MHz, with the bias from the drawn bias cell aitenna_biasgen, extracted the same way. The table gives the figures of `signoff run signoff/aitenna_core.toml` in the clean-clone CI run of this tree beside the same bench on the schematic (`signoff sim signoff/aitenna_core.toml core_gain --schematic`), run at each corner on this tree.
 
 | corner | schematic | extracted |
 |---|---|---|
-| tt | 18.72 dB | 18.24 dB |
-| ss_hot_lowres | 17.96 dB | 17.47 dB |
-| ff_cold | 18.44 dB | 17.96 dB |
+| tt | 18.70 dB | 18.21 dB |
+| ss_hot_lowres | 17.95 dB | 17.44 dB |
+| ff_cold | 18.41 dB | 17.92 dB |
 
-Most of the difference is resistance. On the core as drawn before the present sizes, in copies of the extracted tt netlist run with the same deck, setting every wiring resistor to zero gave 18.66 dB against 18.13 dB, setting only those of `vss` to zero gave 18.39 dB, and only those of `rfin` and `gcs` 18.30 dB. That comparison has not been run on the present core. Its extracted netlist holds 2730 fF of wiring.
+Most of the difference is resistance. On the core as drawn before the present sizes, in copies of the extracted tt netlist run with the same deck, setting every wiring resistor to zero gave 18.66 dB against 18.13 dB, setting only those of `vss` to zero gave 18.39 dB, and only those of `rfin` and `gcs` 18.30 dB. That comparison has not been run on the present core. Its extracted netlist holds 3341 fF of wiring (CI run of this tree).
